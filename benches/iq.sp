@@ -1,0 +1,51 @@
+* iq.sp    quiescent supply current, load and network current removed
+* ----------------------------------------------------------------------------
+* Taken from a transient, since a failed operating point is silently replaced
+* by a transient one. The current that OUT sends into R4 returns through R3
+* to the SENSE_N source, so i(Vsn) removes the network share exactly.
+* Two copies, at SENSE_P = 0.5 and 1.1 V; the larger current is the figure.
+* ----------------------------------------------------------------------------
+.include ../ip/lantern_sense.spice
+.include ../ip/ls_amplifier.spice
+
+* copy at SENSE_P = 0.5 V
+Vspl spl 0 0.5
+Vsnl snl 0 0
+Vrfl vrl 0 {vref}
+Rspl spl  sense_pl {rsource}
+Rsnl snl  sense_nl {rsource}
+Rvrl vrl  vrefl    {rsource}
+Vddl vddl 0 {vdd}
+Rll  outl 0 {rload}
+Cll  outl 0 {cload}
+Xdutl vddl 0 sense_pl sense_nl vrefl outl lantern_sense
+
+* copy at SENSE_P = 1.1 V
+Vsph sph 0 1.1
+Vsnh snh 0 0
+Vrfh vrh 0 {vref}
+Rsph sph  sense_ph {rsource}
+Rsnh snh  sense_nh {rsource}
+Rvrh vrh  vrefh    {rsource}
+Vddh vddh 0 {vdd}
+Rlh  outh 0 {rload}
+Clh  outh 0 {cload}
+Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
+
+.control
+set num_threads=1
+save v(outl) v(outh) i(Vddl) i(Vddh) i(Vsnl) i(Vsnh) @rll[i] @rlh[i] @n.xdutl.xamp.xref.xmp2.nsg13_lv_pmos[ids]
+tran 10n 20u
+meas tran iref_a find @n.xdutl.xamp.xref.xmp2.nsg13_lv_pmos[ids] at=20u
+let iref_ua = iref_a*1e6
+echo "iref_ua = $&iref_ua"
+
+* supply current less the load and the network share
+let iq_low  = -i(Vddl) - @rll[i] - i(Vsnl)
+let iq_high = -i(Vddh) - @rlh[i] - i(Vsnh)
+meas tran iq_low_a  avg iq_low  from=10u to=20u
+meas tran iq_high_a avg iq_high from=10u to=20u
+let iq_ua = 1e6*max(iq_low_a, iq_high_a)
+echo "iq_ua = $&iq_ua"
+.endc
+.end

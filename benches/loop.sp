@@ -1,0 +1,53 @@
+* loop.sp    loop gain by double injection inside the loop
+* ----------------------------------------------------------------------------
+* The loop closes inside lantern_sense, so this bench wires ls_amplifier and
+* ls_network itself and breaks the loop between the amplifier output (ao) and
+* the node that joins R4 and the load (no). Copy a takes the series voltage
+* injection, copy b the shunt current injection; both sit at the same bias.
+*   Tv = -v(ao)/v(no)      Ti = i(Vinj)/(1 - i(Vinj))
+* measure.loop combines them into T = (Tv Ti - 1)/(Tv + Ti + 2).
+* ----------------------------------------------------------------------------
+.include ../ip/ls_amplifier.spice
+
+* copy a: voltage injection
+Vspa spa 0 {sense}
+Vsna sna 0 0
+Vrfa vra 0 {vref}
+Rspa spa  sense_pa {rsource}
+Rsna sna  sense_na {rsource}
+Rvra vra  vrefa    {rsource}
+Vdda vdda 0        {vdd}
+Xampa vdda 0 inpa inna aoa ls_amplifier
+Xneta sense_pa sense_na vrefa noa inpa inna 0 ls_network
+Vinja noa aoa dc 0 ac 1
+Rla  noa  0        {rload}
+Cla  noa  0        {cload}
+
+* copy b: current injection
+Vspb spb 0 {sense}
+Vsnb snb 0 0
+Vrfb vrb 0 {vref}
+Rspb spb  sense_pb {rsource}
+Rsnb snb  sense_nb {rsource}
+Rvrb vrb  vrefb    {rsource}
+Vddb vddb 0        {vdd}
+Xampb vddb 0 inpb innb aob ls_amplifier
+Xnetb sense_pb sense_nb vrefb nob inpb innb 0 ls_network
+Vinjb nob aob dc 0 ac 0
+Iinjb 0   nob dc 0 ac 1
+Rlb  nob  0        {rload}
+Clb  nob  0        {cload}
+
+.control
+set num_threads=1
+op
+let iref_ua = @n.xampa.xref.xmp2.nsg13_lv_pmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
+ac dec 40 10 1e9
+let tv = -v(aoa)/v(noa)
+let ti = i(Vinjb)/(1 - i(Vinjb))
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tv ti
+.endc
+.end

@@ -1,0 +1,46 @@
+* psrr.sp    VDD rejection at the output, both ends of the range
+* ----------------------------------------------------------------------------
+* Two copies, at SENSE_P = 0.5 and 1.1 V, each with its own supply carrying
+* the ripple; the worse of the two is the figure.
+* ----------------------------------------------------------------------------
+.include ../ip/lantern_sense.spice
+.include ../ip/ls_amplifier.spice
+
+* copy at SENSE_P = 0.5 V
+Vspl spl 0 0.5
+Vsnl snl 0 0
+Vrfl vrl 0 {vref}
+Rspl spl  sense_pl {rsource}
+Rsnl snl  sense_nl {rsource}
+Rvrl vrl  vrefl    {rsource}
+Vddl vddl 0 dc {vdd} ac 1
+Rll  outl 0 {rload}
+Cll  outl 0 {cload}
+Xdutl vddl 0 sense_pl sense_nl vrefl outl lantern_sense
+
+* copy at SENSE_P = 1.1 V
+Vsph sph 0 1.1
+Vsnh snh 0 0
+Vrfh vrh 0 {vref}
+Rsph sph  sense_ph {rsource}
+Rsnh snh  sense_nh {rsource}
+Rvrh vrh  vrefh    {rsource}
+Vddh vddh 0 dc {vdd} ac 1
+Rlh  outh 0 {rload}
+Clh  outh 0 {cload}
+Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
+
+.csparam frequency = {ripple_freq}
+
+.control
+set num_threads=1
+op
+let iref_ua = @n.xdutl.xamp.xref.xmp2.nsg13_lv_pmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
+ac dec 10 10 1e7
+meas ac gain_low_db  find vdb(outl) at=$&frequency
+meas ac gain_high_db find vdb(outh) at=$&frequency
+let rejection_db = min(0 - gain_low_db, 0 - gain_high_db)
+echo "rejection_db = $&rejection_db"
+.endc
+.end

@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# loop.py    phase margin from double injection
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from measure.wrdata import DataError, columns, run
+
+# The lag is counted from the first point, so a sweep that starts near the
+# dominant pole overstates the margin by up to this much
+LOW_PHASE_LIMIT_DEG = 10.0
+
+
+def loop_gain(tv, ti):
+    with np.errstate(all="ignore"):
+        gain = (tv * ti - 1) / (tv + ti + 2)
+    if not np.all(np.isfinite(gain)):
+        raise DataError("loop gain is not finite (tv + ti + 2 is zero)")
+    return gain
+
+
+def interpolate(x, x0, x1, y0, y1):
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def margin(frequency, gain):
+    if len(frequency) < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise DataError("frequency must be positive and rising, with two points or more")
+
+    # Low-frequency checks
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    start_phase = (phase[0] + 180.0) % 360.0 - 180.0
+    if abs(start_phase) > LOW_PHASE_LIMIT_DEG:
+        raise DataError(f"low-frequency phase of T is {start_phase:.1f} deg, "
+                        "not near 0 (feedback sign or sweep start)")
+    if magnitude[0] <= 1:
+        raise DataError(f"low-frequency |T| is {magnitude[0]:.3g}, not above 1")
+    lag = phase[0] - phase
+    log_frequency = np.log(frequency)
+
+    # Unity-gain crossing
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise DataError("|T| never falls below 1")
+    k = below[0] - 1
+    log_magnitude = np.log(magnitude)
+    log_crossing = interpolate(0.0, log_magnitude[k], log_magnitude[k + 1],
+                               log_frequency[k], log_frequency[k + 1])
+    crossing_lag = interpolate(log_crossing, log_frequency[k], log_frequency[k + 1],
+                               lag[k], lag[k + 1])
+
+    figures = [
+        ("pm_deg", 180.0 - crossing_lag),
+        ("crossover_mhz", np.exp(log_crossing) / 1e6),
+        ("loop_gain_db", 20 * np.log10(magnitude[0])),
+    ]
+
+    # Lag of 135 degrees
+    beyond = np.nonzero(lag >= 135.0)[0]
+    if len(beyond) > 0:
+        j = beyond[0] - 1
+        log_lag135 = interpolate(135.0, lag[j], lag[j + 1],
+                                 log_frequency[j], log_frequency[j + 1])
+        figures.append(("lag135_mhz", np.exp(log_lag135) / 1e6))
+    return figures
+
+
+def measure(data):
+    frequency, tv, ti = columns(data, "frequency", complex_names=("tv", "ti"))
+    return margin(frequency, loop_gain(tv, ti))
+
+
+def main(argv=None):
+    return run("loop", measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
