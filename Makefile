@@ -6,9 +6,16 @@ CONFIG    := signoff/lantern_sense.toml
 CROSSINGS := crossings/crossings.toml
 PYTHON    ?= python3
 
-.PHONY: all test transfer sim signoff crossings clean
+.PHONY: all setup test transfer sim signoff crossings clean
 
 all: test
+
+# packages the benches and tests use; ngspice, the kit and signoff come with the machine
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # measurement code tests
 test:

@@ -8,23 +8,23 @@
 
 * R1, 100 kohm: four units
 XR1A SENSE_P r1_1    VSS rppd w=2u l=192u    ; unit: 25 kohm, w=2u keeps 0.085% sigma
-XR1B r1_1    r1_2    VSS rppd w=2u l=192u
-XR1C r1_2    r1_3    VSS rppd w=2u l=192u
-XR1D r1_3    INP     VSS rppd w=2u l=192u
+XR1B r1_1    r1_2    VSS rppd w=2u l=192u    ; same unit
+XR1C r1_2    r1_3    VSS rppd w=2u l=192u    ; same unit
+XR1D r1_3    INP     VSS rppd w=2u l=192u    ; same unit
 
 * R2, 50 kohm: two units
-XR2A INP     r2_1    VSS rppd w=2u l=192u
-XR2B r2_1    VREF    VSS rppd w=2u l=192u
+XR2A INP     r2_1    VSS rppd w=2u l=192u    ; same unit
+XR2B r2_1    VREF    VSS rppd w=2u l=192u    ; same unit
 
 * R3, 100 kohm: four units
-XR3A SENSE_N r3_1    VSS rppd w=2u l=192u
-XR3B r3_1    r3_2    VSS rppd w=2u l=192u
-XR3C r3_2    r3_3    VSS rppd w=2u l=192u
-XR3D r3_3    INN     VSS rppd w=2u l=192u
+XR3A SENSE_N r3_1    VSS rppd w=2u l=192u    ; same unit
+XR3B r3_1    r3_2    VSS rppd w=2u l=192u    ; same unit
+XR3C r3_2    r3_3    VSS rppd w=2u l=192u    ; same unit
+XR3D r3_3    INN     VSS rppd w=2u l=192u    ; same unit
 
 * R4, 50 kohm: two units
-XR4A INN     r4_1    VSS rppd w=2u l=192u
-XR4B r4_1    OUT     VSS rppd w=2u l=192u
+XR4A INN     r4_1    VSS rppd w=2u l=192u    ; same unit
+XR4B r4_1    OUT     VSS rppd w=2u l=192u    ; same unit
 
 * estimated wire loads, until the network is drawn
 CWINP  INP   VSS 15f

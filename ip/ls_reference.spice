@@ -16,9 +16,9 @@ XMP2  PBIAS   PBIAS   VDD          VDD sg13_lv_pmos w=4u    l=2u  ; mirror unit,
 * NMOS pair, ratio 1 to 4
 XMN1  nbias   nbias   VSS          VSS sg13_lv_nmos w=16u   l=2u  ; moderate inversion, gm/Id about 21
 XMN2A PBIAS   nbias   degeneration VSS sg13_lv_nmos w=16u   l=2u  ; four copies of XMN1 for K = 4
-XMN2B PBIAS   nbias   degeneration VSS sg13_lv_nmos w=16u   l=2u
-XMN2C PBIAS   nbias   degeneration VSS sg13_lv_nmos w=16u   l=2u
-XMN2D PBIAS   nbias   degeneration VSS sg13_lv_nmos w=16u   l=2u
+XMN2B PBIAS   nbias   degeneration VSS sg13_lv_nmos w=16u   l=2u  ; copy of XMN1
+XMN2C PBIAS   nbias   degeneration VSS sg13_lv_nmos w=16u   l=2u  ; copy of XMN1
+XMN2D PBIAS   nbias   degeneration VSS sg13_lv_nmos w=16u   l=2u  ; copy of XMN1
 
 * degeneration resistor
 XR1   degeneration    VSS          VSS rppd         w=2u    l=94u ; 12.2 kohm sets 4.9 uA at typical

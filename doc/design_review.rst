@@ -1,0 +1,161 @@
+=========================
+lantern-sense design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan, working concrete cases by hand. Each finding
+below names its failing case, its severity, the fix taken into the plan and
+the run or test that covers it in this project. A cover marked "not built
+yet" stands in signoff/pending until its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Injecting at the OUT pin of lantern_sense sees the load on one side
+       and the closed amplifier on the other, so the double-injection loop
+       gain is zero at every frequency and no phase margin can be read.
+     - serious
+     - The amplifier is its own level, ls_amplifier. The loop bench wires
+       ls_amplifier and ls_network itself and injects between the amplifier
+       output and the node that joins R4 and the load.
+     - benches/loop.sp (phase_margin row at every corner, sense 0.5 and
+       1.1 V); tests/test_measure_loop.py, which checks the margin
+       extraction on two-pole loops of known margin and on an ngspice loop
+       wired like the bench, and catches a factor of 2 and a swapped sign.
+   * - 2
+     - The constant-gm bias moves the crossover with 1/RC, 1.47 times higher
+       at fast_hot than at slow_cold, while the output pole does not follow.
+       A design at 60 degrees at slow_cold reads 41 to 54 degrees at
+       fast_hot.
+     - serious
+     - The phase margin is budgeted at fast_hot with SENSE_P = 0.5 V. The
+       output pole must be at least 4.5 MHz there.
+     - phase_margin row at every corner with sense 0.5 and 1.1 V. The loop
+       bench prints the crossover and the frequency where the phase lag
+       reaches 135 degrees as the output-pole figure.
+   * - 3
+     - Comparing bias voltages with their own later values reads 0% for a
+       reference that never starts and for a start-up that never releases.
+     - serious
+     - The figure compares the reference, gain-stage and output-stage
+       supply currents at 2 ramp times with an operating point solved at
+       full supply. It reads 100% when the reference current at 6 ramp
+       times leaves its corner window, when the start-up device still
+       carries more than 1% of the reference current, or when a current is
+       zero, negative or not a number.
+     - startup row at every corner; tests/test_measure_startup.py; the
+       planted fault tests/faults/startup_never_releases.patch, which must
+       fail the startup row.
+   * - 4
+     - At SENSE_P = 1.1 V the output PMOS and the floating source run out
+       of headroom at ss, 0 C, and the GN and GP stacks at ff, 100 C, once
+       weak-inversion saturation is taken as 4 UT at 100 C.
+     - serious
+     - VGS of the output NMOS and VSG of the output PMOS at least 0.31 V at
+       their minimum currents at ff, 100 C. The output PMOS is sized for
+       about 0.3 uA per square at its largest current.
+     - aol and loop benches print the saturation margin of every cascode,
+       sink and floating source at SENSE_P = 0.5 and 1.1 V; open_loop_gain
+       row at both ends at every corner.
+   * - 5
+     - A weak-inversion pair gives a slew rate of 2 n UT 2 pi f_u, which is
+       half the slew rate first budgeted.
+     - serious
+     - Slew budget of 0.75 V/us at slow_cold, settling budgeted as slew
+       then linear settling, about 20 pF of MIM.
+     - settling row at every corner, each edge printed.
+   * - 6
+     - The offset budget took a per-device spread for the pair's and left
+       out the PMOS current sources. At 2 sigma a seed set passes 39 of 40
+       samples only 45% of the time.
+     - minor
+     - Sinks of at least 70 um2 in strong inversion, pair and PMOS sources
+       of at least 40 um2, budget written with the sqrt(2) factor and
+       2.6 sigma.
+     - transfer_mismatch row (40 samples at slow_cold). The transfer bench
+       prints INP - INN at mid-scale as the offset figure.
+   * - 7
+     - A planted fault reruns its row at every corner. One aimed at the
+       40-sample row adds 13 to 15 minutes of CPU.
+     - minor
+     - Faults are aimed at short benches. The CI time is printed and
+       recorded.
+     - .ci/run prints its own run time; the README records it.
+   * - 8
+     - The reference current spreads by 37 to 67% at fast_hot, not 30%.
+     - minor
+     - Bias and current budgets are taken at fast_hot.
+     - startup row with a window for each process corner; make crossings.
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan found the cases below. Each was checked
+against the benches as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - With SENSE_N held at 0 V in every binding bench, R3 wired to VSS
+       instead of SENSE_N passes every row, although a 50 mV ground shift
+       then gives a 50 mV sensed error. The 0.45 V input common mode of a
+       shifted ground is never simulated.
+     - serious
+     - The transfer staircase runs three times, with SENSE_N at 0, +50 and
+       -50 mV and SENSE_P shifted with it. error_mv and within take the
+       worst level of all three, in the mismatch run too.
+     - function_typical, function and transfer_mismatch rows; the planted
+       fault tests/faults/r3_to_vss.patch, which must fail
+       function_typical.
+   * - 10
+     - Gain, phase margin and settling are judged on schematics, so a
+       layout that adds capacitance at INN can lose several degrees
+       unseen.
+     - serious
+     - Drawn blocks get configurations of kind analog, and aol, loop and
+       settle are run with the extracted ls_gain, ls_output and ls_network.
+     - not built yet (signoff/pending).
+   * - 11
+     - An AC signal on SENSE_P moves the input common mode by 2/3 of OUT,
+       so the aol reading mixes in the common-mode gain and can pass a
+       56 dB amplifier as 60.7 dB.
+     - serious
+     - The aol bench puts the AC signal on SENSE_N, with SENSE_P and VREF
+       at AC ground.
+     - benches/aol.sp, open_loop_gain rows.
+   * - 12
+     - The psrr and settle rows pass no input level, so rejection and
+       settling could be read away from the top of the range, where the
+       headroom is least.
+     - serious
+     - psrr runs two copies, at SENSE_P = 0.5 and 1.1 V, and reports the
+       worse. settle steps 0.5 to 1.0 V and 0.6 to 1.1 V, both directions,
+       and reports the worst edge.
+     - benches/psrr.sp and benches/settle.sp, supply_rejection and
+       settling rows.
+   * - 13
+     - A model whose supply coupling is fitted at 1 kHz alone predicts
+       0.3 mV at OUT for 100 mV of 1 MHz ripple, where the transistors pass
+       tens of millivolts.
+     - serious
+     - The model's supply coupling is to be fitted to a VDD-to-OUT sweep
+       of the transistors from 1 kHz to 10 MHz at each corner, and the model
+       bench is to fail beyond a stated error over that band.
+     - not built yet (signoff/pending, row model).

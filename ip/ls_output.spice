@@ -1,0 +1,37 @@
+* ----------------------------------------------------------------------------
+* ls_output.spice    class-AB output stage and MIM compensation
+* ----------------------------------------------------------------------------
+* The floating source holds GP and GN apart so that the output devices carry
+* ten (PMOS) and six (NMOS) times the bias-stack currents with no load.
+
+.subckt ls_output VDD VSS VPF VNF GP GN CP CN OUT
+
+* ============================================================================
+* Right floating source
+* ============================================================================
+XFLOATP GN   VPF GP   GP   sg13_lv_pmos w=10u  l=0.5u        ; own n-well, 5 uA with no load
+XFLOATN GP   VNF GN   VSS  sg13_lv_nmos w=10u  l=0.5u        ; 5 uA with no load
+
+* ============================================================================
+* Output devices
+* ============================================================================
+* The output PMOS runs at 0.8 uA per square at its largest current
+* (slow_cold, 100 uA), denser than 0.3, to keep VSG at 0.42 V at fast_hot,
+* where the PMOS source and cascode above GP need it.
+XOUTP   OUT  GP  VDD  VDD  sg13_lv_pmos w=65u  l=0.5u ng=10  ; each finger a copy of XPF1 in ls_bias
+XOUTN   OUT  GN  VSS  VSS  sg13_lv_nmos w=7.8u l=0.5u ng=6   ; each finger a copy of XNF1, VGS 0.39 V at fast_hot
+
+* ============================================================================
+* Compensation
+* ============================================================================
+XCCP1   OUT  CP  cap_cmim w=58u l=58u                        ; 5 pF, 10 pF to CP in all
+XCCP2   OUT  CP  cap_cmim w=58u l=58u                        ; 5 pF
+XCCN1   OUT  CN  cap_cmim w=58u l=58u                        ; 5 pF, 10 pF to CN in all
+XCCN2   OUT  CN  cap_cmim w=58u l=58u                        ; 5 pF
+
+* estimated wire loads
+CWOUT   OUT  VSS 50f
+CWGP    GP   VSS 20f
+CWGN    GN   VSS 20f
+
+.ends ls_output
