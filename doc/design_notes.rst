@@ -13,9 +13,10 @@ The startup row still passed at every corner. In simulation the beta
 multiplier leaves its zero-current state by itself during a 10 us supply
 ramp: subthreshold current flows at low supply and the K = 4 loop gain
 grows it. A start from the zero-current state with the supply already up
-stayed dead only at slow_cold in the reference's own testbench, and started
-anyway when the same state was set in the startup bench, so that case
-depends on the integrator and cannot carry a planted fault.
+stayed dead only at slow_cold in the reference's own testbench (eight mirror
+loads on PBIAS), and started when a similar state was set in the startup
+bench with other loads, so that case depends on the load and the integrator
+and cannot carry a planted fault.
 
 Fix: the planted fault is a start-up that never releases (the gate of XMSU1
 on VSS), which the startup row catches at every corner through the start-up
@@ -44,3 +45,41 @@ after the control block ended, found its operands gone and printed
 Fix: the AC benches measure inside the control block. The condition is
 brought into the circuit as a constant vector with `.csparam`, which the
 sign-off tool accepts as a use of the condition.
+
+4 Output PMOS denser than planned
+=================================
+
+The plan sizes the output PMOS for about 0.3 uA per square at its largest
+current, so that the output branch fits 1.14 V at ss, 0 C. At that density
+the VSG of the output PMOS at fast_hot and SENSE_P = 0.5 V falls below what
+the PMOS current source and cascode above GP need, and they leave
+saturation.
+
+Fix: the output PMOS is 65u/0.5u in ten fingers and runs at 0.77 uA per
+square at its largest current (100 uA, slow_cold, SENSE_P = 1.1 V), with
+0.42 V of VSG at its least current at fast_hot. The ss, 0 C stack was
+checked directly instead of through the density rule. The least saturation
+margin of the floating sources is 21 mV (ss, 0 C, 1.14 V, bcs passives,
+SENSE_P = 1.1 V, make crossings), and 23 mV for all devices at slow_cold in
+the sign-off run.
+
+5 Unity-gain frequency below its budget
+=======================================
+
+The plan budgets about 2 MHz at slow_cold and 3 MHz at fast_hot. The
+amplifier reaches 1.69 and 2.78 MHz (aol bench, sign-off run, schematic).
+The loop still settles to 1 mV in 0.82 us at slow_cold against 1.5 us, and
+the phase margin is at least 76 degrees, so the budget is left as missed by
+15% and nothing was changed.
+
+6 Output NMOS close to its floor under mismatch
+===============================================
+
+With the output NMOS at five times the VNF stack current, mismatch runs of
+the development testbench (20 fixed seeds, MOS mismatch only) at slow_cold
+took its quiescent current down to 21.7 uA, against a
+floor of 20 uA. The floating-source loop copies the stack only to the
+matching of short devices.
+
+Fix: the ratio is six (7.8u/0.5u in six fingers, each a copy of XNF1 in
+ls_bias). The same runs then keep it at 25.2 uA or more.
