@@ -69,7 +69,7 @@ the sign-off run.
 The plan budgets about 2 MHz at slow_cold and 3 MHz at fast_hot. The
 amplifier reaches 1.69 and 2.78 MHz (aol bench, sign-off run, schematic).
 The loop still settles to 1 mV in 0.82 us at slow_cold against 1.5 us, and
-the phase margin is at least 76 degrees, so the budget is left as missed by
+the phase margin is at least 75 degrees, so the budget is left as missed by
 15% and nothing was changed.
 
 6 Output NMOS close to its floor under mismatch
@@ -83,3 +83,15 @@ matching of short devices.
 
 Fix: the ratio is six (7.8u/0.5u in six fingers, each a copy of XNF1 in
 ls_bias). The same runs then keep it at 25.2 uA or more.
+
+7 Phase margin counted from the first point of the sweep
+========================================================
+
+The loop bench sweeps from 10 Hz, and the loop gain already lags there by
+about 2 degrees, because its dominant pole sits near 300 Hz.
+measure.loop counted the lag from the first point and so read the margin
+about 2 degrees high (80.5 instead of 78.2 degrees at typical).
+
+Fix: the lag is counted from 0 degrees, the phase of T at DC under negative
+feedback. A test with a sweep that starts a decade above the dominant pole
+fails on the old rule.

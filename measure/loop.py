@@ -6,8 +6,7 @@ import numpy as np
 
 from measure.wrdata import DataError, columns, run
 
-# The lag is counted from the first point, so a sweep that starts near the
-# dominant pole overstates the margin by up to this much
+# Largest phase of T at the first point that still reads as negative feedback
 LOW_PHASE_LIMIT_DEG = 10.0
 
 
@@ -36,7 +35,9 @@ def margin(frequency, gain):
                         "not near 0 (feedback sign or sweep start)")
     if magnitude[0] <= 1:
         raise DataError(f"low-frequency |T| is {magnitude[0]:.3g}, not above 1")
-    lag = phase[0] - phase
+    # Lag from 0 degrees, not from the first point, which may already sit
+    # above the dominant pole
+    lag = (phase[0] - start_phase) - phase
     log_frequency = np.log(frequency)
 
     # Unity-gain crossing

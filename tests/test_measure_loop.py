@@ -206,3 +206,12 @@ def test_ngspice_loop_deck(tmp_path):
     expected = deck_margin(deck_elements(deck))
     assert 55 < expected < 70
     assert result["pm_deg"] == pytest.approx(expected, abs=0.5)
+
+
+def test_sweep_starting_above_the_dominant_pole():
+    # The first point already lags by 5.7 degrees; the margin must not grow
+    # by that much.
+    frequency = np.logspace(2, 9, 351)
+    tv, ti = injections(two_pole(frequency, A0, 1.5e6), 1.0)
+    result = dict(loop.margin(frequency, loop.loop_gain(tv, ti)))
+    assert result["pm_deg"] == pytest.approx(two_pole_margin(A0, 1.5e6), abs=0.5)

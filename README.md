@@ -54,7 +54,7 @@ The table gives every row of the specification. Each figure comes from `signoff 
 | transfer_mismatch, share of 40 samples within 20 mV | at least 0.975 | 1 (worst sample 7.9 mV) | slow_cold | met, schematic |
 | open_loop_gain, loaded | at least 60 dB | 73.5 dB | fast_hot, SENSE_P = 0.5 V | met, schematic |
 | open_loop_gain_typical (stretch) | at least 72 dB | 77.7 dB | typical, SENSE_P = 0.5 V | met, schematic |
-| phase_margin | at least 60 deg | 76.5 deg | fast_hot, SENSE_P = 0.5 V | met, schematic |
+| phase_margin | at least 60 deg | 75.4 deg | fast_hot, SENSE_P = 0.5 V | met, schematic |
 | settling, 0.25 V step to 1 mV | at most 1.5 us | 0.82 us | slow_cold | met, schematic |
 | supply_rejection at 1 kHz | at least 50 dB | 83.9 dB | typical | met, schematic |
 | ground_rejection at 100 kHz (stretch) | at least 40 dB | 68.3 dB | fast_hot | met, schematic |
@@ -71,11 +71,11 @@ Further figures from the same run are listed below.
 | reference current | 4.87 uA | 3.74 uA | 7.27 uA | every bench (iref_ua) |
 | amplifier unity-gain frequency | 2.14 MHz | 1.69 MHz | 2.78 MHz | aol |
 | loop crossover, SENSE_P = 0.5 V | 1.41 MHz | 1.11 MHz | 1.82 MHz | loop |
-| phase lag of 135 deg (output pole estimate) | 6.1 MHz | 5.9 MHz | 6.1 MHz | loop |
+| phase lag of 135 deg (output pole estimate) | 5.7 MHz | 5.4 MHz | 6.0 MHz | loop |
 | least saturation margin, SENSE_P = 0.5 and 1.1 V | 29 mV | 23 mV | 25 mV | aol, loop |
 | input offset sigma, 40 samples | | 0.85 mV | | transfer |
 
-`make crossings` runs the aol, loop, psrr and startup benches at the crossings that CI does not run: ff at 100 C and 1.14 V with bcs passives, ss at 0 C and 1.26 V, ss at 0 C and 1.14 V with bcs passives, and ff at 100 C and 1.26 V with wcs passives. Its run on the schematic met every row. The worst figures were 73.1 dB of gain, 77.0 deg of phase margin, 82.8 dB of supply rejection and 3e-5 % start-up error, with a least saturation margin of 20.5 mV (ff, 100 C, 1.14 V, SENSE_P = 1.1 V) and a reference current from 3.93 to 6.99 uA.
+`make crossings` runs the aol, loop, psrr and startup benches at the crossings that CI does not run: ff at 100 C and 1.14 V with bcs passives, ss at 0 C and 1.26 V, ss at 0 C and 1.14 V with bcs passives, and ff at 100 C and 1.26 V with wcs passives. Its run on the schematic met every row. The worst figures were 73.1 dB of gain, 75.9 deg of phase margin, 82.8 dB of supply rejection and 3e-5 % start-up error, with a least saturation margin of 20.5 mV (ff, 100 C, 1.14 V, SENSE_P = 1.1 V) and a reference current from 3.93 to 6.99 uA.
 
 ## 3 Sign-off
 
@@ -90,7 +90,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, P
     make setup transfer     # the transfer bench at typical, with its figures
     make setup test         # the tests of the measurement code
 
-`make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its first whole run took 2 minutes.
+`make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its first whole run took 63 s on an 8-core machine.
 
 ## 5 Benches
 
