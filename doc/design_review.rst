@@ -1,6 +1,6 @@
-=========================
+===========================
 lantern-sense design review
-=========================
+===========================
 
 1 Findings
 ==========
