@@ -90,7 +90,8 @@ ls_bias). The same runs then keep it at 25.2 uA or more.
 The loop bench sweeps from 10 Hz, and the loop gain already lags there by
 about 2 degrees, because its dominant pole sits near 300 Hz.
 measure.loop counted the lag from the first point and so read the margin
-about 2 degrees high (80.5 instead of 78.2 degrees at typical).
+about 2 degrees high (80.5 instead of 78.2 degrees at typical, loop bench
+run by signoff sim on the schematic).
 
 Fix: the lag is counted from 0 degrees, the phase of T at DC under negative
 feedback. A test with a sweep that starts a decade above the dominant pole
