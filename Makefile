@@ -5,8 +5,12 @@
 CONFIG    := signoff/lantern_sense.toml
 CROSSINGS := crossings/crossings.toml
 PYTHON    ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup test transfer sim signoff crossings clean
+BLOCKS := $(basename $(notdir $(wildcard layout/ls_*.py)))
+GDS    := $(BLOCKS:%=build/gds/%.gds)
+
+.PHONY: all setup test layout transfer sim signoff crossings clean
 
 all: test
 
@@ -20,6 +24,12 @@ setup:
 # measurement code tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# drawn blocks, one KLayout script each, run one at a time on one thread
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	cd layout && $(KLAYOUT_PYTHON) $*.py ../$@
 
 # main job: the transfer bench at typical
 transfer:

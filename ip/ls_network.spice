@@ -26,9 +26,5 @@ XR3D r3_3    INN     VSS rppd w=2u l=192u    ; same unit
 XR4A INN     r4_1    VSS rppd w=2u l=192u    ; same unit
 XR4B r4_1    OUT     VSS rppd w=2u l=192u    ; same unit
 
-* estimated wire loads, until the network is drawn
-CWINP  INP   VSS 15f
-CWINN  INN   VSS 15f
-CWOUT  OUT   VSS 30f
 
 .ends ls_network
