@@ -31,16 +31,20 @@ Rlh  outh 0 {rload}
 Clh  outh 0 {cload}
 Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
 
-.csparam frequency = {ground_freq}
+.csparam read_hz = {ground_freq}
 
 .control
 set num_threads=1
 op
 let iref_ua = @n.xdutl.xamp.xref.xmp2.nsg13_lv_pmos[ids]*1e6
 echo "iref_ua = $&iref_ua"
-ac dec 10 10 1e7
-meas ac gain_low_db  find vdb(outl) at=$&frequency
-meas ac gain_high_db find vdb(outh) at=$&frequency
+ac dec 20 10 1e7
+* read at the condition's frequency; a bare 'frequency' here is the sweep itself
+let read_hz = const.read_hz
+meas ac gain_low_db  find vdb(outl) at=$&read_hz
+meas ac gain_high_db find vdb(outh) at=$&read_hz
+meas ac at_hz find frequency at=$&read_hz
+echo "at_hz = $&at_hz"
 let rejection_db = min(0 - gain_low_db, 0 - gain_high_db)
 echo "rejection_db = $&rejection_db"
 .endc

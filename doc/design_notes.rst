@@ -96,3 +96,22 @@ run by signoff sim on the schematic).
 Fix: the lag is counted from 0 degrees, the phase of T at DC under negative
 feedback. A test with a sweep that starts a decade above the dominant pole
 fails on the old rule.
+
+8 Rejection read at the first point of the sweep
+================================================
+
+The psrr and ground benches read their figure with `at=$&frequency` after
+`ac`. Inside the control block `frequency` is then the AC plot's own scale,
+so the read landed on the first point of the sweep (10 Hz) whatever the
+condition said. Runs with ripple_freq at 1 kHz, 100 kHz and 1 MHz all gave
+83.9 dB at typical.
+
+Fix: the condition is carried as `.csparam read_hz` and read as
+`const.read_hz`, and each bench prints the frequency at which it read
+(at_hz). Read at 1 kHz, the supply rejection is 68.8 dB at typical,
+66.9 dB at slow_cold and 71.0 dB at fast_hot, and it falls to 26.9 dB at
+100 kHz at slow_cold (psrr bench, signoff sim on the schematic). The
+ground rejection stays near 69 dB up to 100 kHz. The other `at=` and `when`
+reads were checked: aol reads the DC gain at 10 Hz, far below its 300 Hz
+dominant pole, and its unity-gain crossing by `when`; the transient benches
+read at fixed or ramp-scaled times that lie inside their own stimulus.

@@ -159,3 +159,32 @@ against the benches as built.
        of the transistors from 1 kHz to 10 MHz at each corner, and the model
        bench is to fail beyond a stated error over that band.
      - not built yet (signoff/pending, row model).
+
+3 Cases from the review of the first circuit
+============================================
+
+The first circuit was read again against its own runs. The case below was
+found in that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The psrr and ground benches read their figure at the first point of
+       the AC sweep (10 Hz), not at the condition's frequency, because
+       `frequency` inside the control block is the sweep's own scale. A run
+       at 1 kHz, 100 kHz and 1 MHz read 83.9 dB each time, where 1 kHz gives
+       66.9 dB at slow_cold.
+     - serious
+     - The condition is read as `const.read_hz` and each bench prints the
+       frequency that it read (at_hz) beside the figure.
+     - benches/psrr.sp and benches/ground.sp print at_hz in every run of
+       the supply_rejection and ground_rejection rows; signoff sim with
+       ripple_freq at 1 kHz, 100 kHz and 1 MHz gives 68.8, 29.0 and
+       10.0 dB at typical.
