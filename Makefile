@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BLOCKS := $(basename $(notdir $(wildcard layout/ls_*.py)))
 GDS    := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all setup test layout transfer sim signoff crossings clean
+.PHONY: all setup test layout rules transfer sim signoff crossings clean
 
 all: test
 
@@ -19,6 +19,7 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # measurement code tests
@@ -30,6 +31,10 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	cd layout && $(KLAYOUT_PYTHON) $*.py ../$@
+
+# own measure of LU.b and the wide-metal spacing rules on every drawn block
+rules: layout
+	$(PYTHON) -m measure.layout_rules $(GDS)
 
 # main job: the transfer bench at typical
 transfer:

@@ -53,18 +53,4 @@ XN5    VPF   VN1   VSS   VSS  sg13_lv_nmos w=10u  l=2u          ; quarter of a s
 XNF2   VNF   VNF   nf1   VSS  sg13_lv_nmos w=20u  l=0.5u ng=2   ; floating NMOS x 2
 XNF1   nf1   nf1   VSS   VSS  sg13_lv_nmos w=1.3u l=0.5u        ; one output NMOS finger, 10 uA
 
-* estimated wire loads
-CWVP1  VP1   VSS 20f
-CWVP2  VP2   VSS 20f
-CWVN1  VN1   VSS 20f
-CWVN2  VN2   VSS 20f
-CWVPF  VPF   VSS 10f
-CWVNF  VNF   VSS 10f
-CWN1   n1    VSS 5f
-CWN3   n3    VSS 5f
-CWN4   n4    VSS 5f
-CWP1   p1    VSS 5f
-CWPF1  pf1   VSS 5f
-CWNF1  nf1   VSS 5f
-
 .ends ls_bias

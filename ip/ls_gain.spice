@@ -44,16 +44,4 @@ XPCASR   GP      VP2    CP      VDD    sg13_lv_pmos w=40u  l=0.5u ng=4  ; weak i
 XFLOATPL nl      VPF    mirror  mirror sg13_lv_pmos w=10u  l=0.5u       ; copy of XFLOATP, own n-well
 XFLOATNL mirror  VNF    nl      VSS    sg13_lv_nmos w=10u  l=0.5u       ; copy of XFLOATN
 
-* estimated wire loads
-CWTAIL    tail    VSS 40f
-CWTAILMID tailmid VSS 20f
-CWFOLDL   foldl   VSS 20f
-CWCN      CN      VSS 20f
-CWSRCL    srcl    VSS 10f
-CWCP      CP      VSS 10f
-CWMIRROR  mirror  VSS 20f
-CWNL      nl      VSS 10f
-CWGP      GP      VSS 20f
-CWGN      GN      VSS 20f
-
 .ends ls_gain

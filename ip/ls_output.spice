@@ -29,9 +29,4 @@ XCCP2   OUT  CP  cap_cmim w=58u l=58u                        ; 5 pF
 XCCN1   OUT  CN  cap_cmim w=58u l=58u                        ; 5 pF, 10 pF to CN in all
 XCCN2   OUT  CN  cap_cmim w=58u l=58u                        ; 5 pF
 
-* estimated wire loads
-CWOUT   OUT  VSS 50f
-CWGP    GP   VSS 20f
-CWGN    GN   VSS 20f
-
 .ends ls_output

@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# margins.py    saturation margins found by net, schematic or extracted
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "margins.sp"
+
+# block, its instance in ls_amplifier, devices watched
+WATCHED = [
+    ("ls_gain", "xgain", ["XSINKL", "XSINKR", "XNCASL", "XNCASR", "XFLOATNL", "XTAIL", "XTAILCAS",
+                          "XPSRCL", "XPSRCR", "XPCASL", "XPCASR", "XFLOATPL"]),
+    ("ls_output", "xout", ["XFLOATP", "XFLOATN"]),
+]
+LEAVES = ["ls_reference", "ls_bias", "ls_gain", "ls_output", "ls_network"]
+COPIES = {"xdutl": "0.5", "xduth": "1.1"}
+MOS = re.compile(r"sg13_lv_[np]mos", re.I)
+
+
+class MarginError(Exception):
+    pass
+
+
+def subcircuits(text):
+    """{name: [(instance, nodes, model)]} of the MOS devices of each subcircuit."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = found.setdefault(words[1].lower(), [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and MOS.fullmatch(plain[-1]):
+                current.append((words[0].lower(), [node.lower() for node in plain[:-1]], plain[-1].lower()))
+    return found
+
+
+def matches(reference, simulated):
+    """Simulated instances with the reference's model and gate, and its drain and source in either order."""
+    _, (drain, gate, source, *_), model = reference
+    return [name for name, (d, g, s, *_), kind in simulated
+            if kind == model and g == gate and {d, s} == {drain, source} and d != s]
+
+
+def probes(schematics, netlist):
+    """[(figure, [ngspice expressions])] for every watched device."""
+    found = []
+    for block, instance, names in WATCHED:
+        reference = {name: device for name, *device in
+                     [(device[0], device) for device in schematics.get(block, [])]}
+        if block not in netlist:
+            raise MarginError(f"{block} is not in the simulated netlist")
+        for name in names:
+            if name.lower() not in reference:
+                raise MarginError(f"{name} is not in the schematic of {block}")
+            hits = matches(reference[name.lower()][0], netlist[block])
+            if not hits:
+                raise MarginError(f"no device of {block} matches {name}")
+            model = reference[name.lower()][0][2]
+            expressions = [f"1e3*(@n.{copy}.xamp.{instance}.{hit}.n{model}[vds]"
+                           f" - @n.{copy}.xamp.{instance}.{hit}.n{model}[vdss])"
+                           for copy in COPIES for hit in hits]
+            found.append((f"margin_{name[1:].lower()}_mv", expressions))
+    return found
+
+
+def control_lines(found):
+    lines = []
+    for figure, expressions in found:
+        lines.append(f"let {figure} = {expressions[0]}")
+        lines += [f"let {figure} = min({figure}, {expression})" for expression in expressions[1:]]
+        lines.append(f'echo "{figure} = $&{figure}"')
+    figures = [figure for figure, _ in found]
+    lines.append(f"let margin_min_mv = {figures[0]}")
+    lines += [f"let margin_min_mv = min(margin_min_mv, {figure})" for figure in figures[1:]]
+    lines.append('echo "margin_min_mv = $&margin_min_mv"')
+    return lines
+
+
+def deck(template, header, netlists, found):
+    """The bench deck with absolute includes, the corner's header and the probes."""
+    text = template.replace(".include ../", f".include {ROOT}/")
+    title, rest = text.split("\n", 1)
+    rest = rest.replace("* probes\n", "\n".join(control_lines(found)) + "\n")
+    includes = "".join(f".include {path}\n" for path in [header, *netlists])
+    return f"{title}\n{includes}{rest}"
+
+
+def figures(log):
+    """{name: value} of the 'name = number' lines; a missing or garbled margin is an error."""
+    values = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise MarginError(f"{name} printed as {value}") from None
+        if math.isnan(values[name]):
+            raise MarginError(f"{name} is not a number")
+    if "margin_min_mv" not in values:
+        raise MarginError("ngspice printed no margin_min_mv")
+    return values
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+    schematics = {}
+    for block in LEAVES:
+        schematics |= subcircuits((ROOT / "ip" / f"{block}.spice").read_text())
+    simulated = subcircuits(netlist_path.read_text())
+
+    # blocks that the configuration does not list run as their schematics
+    netlists = [netlist_path]
+    for block in LEAVES:
+        if block not in simulated:
+            netlists.append(ROOT / "ip" / f"{block}.spice")
+            simulated[block] = schematics[block]
+
+    found = probes(schematics, simulated)
+    path = folder / "margins.sp"
+    path.write_text(deck(DECK.read_text(), os.environ["SIGNOFF_HEADER"], netlists, found))
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "margins.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"(?im)^error", run.stdout + run.stderr):
+        raise MarginError(f"ngspice failed, see {folder / 'margins.log'}")
+    for name, value in figures(run.stdout).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MarginError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"margins: {error}", file=sys.stderr)
+        sys.exit(1)
