@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BLOCKS := $(basename $(notdir $(wildcard layout/ls_*.py)))
 GDS    := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all setup test layout rules transfer sim signoff crossings clean
+.PHONY: all setup test layout rules plots transfer sim signoff crossings clean
 
 all: test
 
@@ -35,6 +35,10 @@ build/gds/%.gds: layout/%.py layout/kit.py
 # own measure of LU.b and the wide-metal spacing rules on every drawn block
 rules: layout
 	$(PYTHON) -m measure.layout_rules $(GDS)
+
+# layout views for the documents, from the built GDS
+plots: layout
+	$(KLAYOUT_PYTHON) layout/render.py doc $(GDS)
 
 # main job: the transfer bench at typical
 transfer:
