@@ -21,10 +21,17 @@ Cl  OUT  0       {cload}
 
 Xdut VDD 0 SENSE_P SENSE_N VREF OUT lantern_sense
 
+* reference current, read on a replica of XR1 in ls_reference: a unity
+* VCVS copies the labelled degeneration node onto a kit rppd of the same
+* geometry, since an extracted netlist renumbers the devices
+Eiref iref_copy 0 xdut.xamp.xref.degeneration 0 1
+Viref iref_copy iref_top 0
+Xiref iref_top 0 0 rppd w=2u l=94u b=0
+
 .control
 set num_threads=1
 op
-let iref_ua = @n.xdut.xamp.xref.xmp2.nsg13_lv_pmos[ids]*1e6
+let iref_ua = abs(i(Viref))*1e6
 echo "iref_ua = $&iref_ua"
 let vout_v = v(OUT)
 echo "vout_v = $&vout_v"

@@ -33,10 +33,17 @@ Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
 
 .csparam read_hz = {ground_freq}
 
+* reference current, read on a replica of XR1 in ls_reference: a unity
+* VCVS copies the labelled degeneration node onto a kit rppd of the same
+* geometry, since an extracted netlist renumbers the devices
+Eiref iref_copy 0 xdutl.xamp.xref.degeneration 0 1
+Viref iref_copy iref_top 0
+Xiref iref_top 0 0 rppd w=2u l=94u b=0
+
 .control
 set num_threads=1
 op
-let iref_ua = @n.xdutl.xamp.xref.xmp2.nsg13_lv_pmos[ids]*1e6
+let iref_ua = abs(i(Viref))*1e6
 echo "iref_ua = $&iref_ua"
 ac dec 20 10 1e7
 * read at the condition's frequency; a bare 'frequency' here is the sweep itself

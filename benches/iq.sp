@@ -32,12 +32,19 @@ Rlh  outh 0 {rload}
 Clh  outh 0 {cload}
 Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
 
+* reference current, read on a replica of XR1 in ls_reference: a unity
+* VCVS copies the labelled degeneration node onto a kit rppd of the same
+* geometry, since an extracted netlist renumbers the devices
+Eiref iref_copy 0 xdutl.xamp.xref.degeneration 0 1
+Viref iref_copy iref_top 0
+Xiref iref_top 0 0 rppd w=2u l=94u b=0
+
 .control
 set num_threads=1
-save v(outl) v(outh) i(Vddl) i(Vddh) i(Vsnl) i(Vsnh) @rll[i] @rlh[i] @n.xdutl.xamp.xref.xmp2.nsg13_lv_pmos[ids]
+save v(outl) v(outh) i(Vddl) i(Vddh) i(Vsnl) i(Vsnh) @rll[i] @rlh[i] i(Viref)
 tran 10n 20u
-meas tran iref_a find @n.xdutl.xamp.xref.xmp2.nsg13_lv_pmos[ids] at=20u
-let iref_ua = iref_a*1e6
+meas tran iref_a find i(Viref) at=20u
+let iref_ua = abs(iref_a)*1e6
 echo "iref_ua = $&iref_ua"
 
 * supply current less the load and the network share

@@ -38,10 +38,17 @@ Iinjb 0   nob dc 0 ac 1
 Rlb  nob  0        {rload}
 Clb  nob  0        {cload}
 
+* reference current, read on a replica of XR1 in ls_reference: a unity
+* VCVS copies the labelled degeneration node onto a kit rppd of the same
+* geometry, since an extracted netlist renumbers the devices
+Eiref iref_copy 0 xampa.xref.degeneration 0 1
+Viref iref_copy iref_top 0
+Xiref iref_top 0 0 rppd w=2u l=94u b=0
+
 .control
 set num_threads=1
 op
-let iref_ua = @n.xampa.xref.xmp2.nsg13_lv_pmos[ids]*1e6
+let iref_ua = abs(i(Viref))*1e6
 echo "iref_ua = $&iref_ua"
 
 ac dec 40 10 1e9

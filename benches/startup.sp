@@ -6,6 +6,10 @@
 * ramp_time. measure.startup compares the currents at 2 ramp_time with the
 * operating point, and checks the reference and the start-up device at
 * 6 ramp_time, so a dead, stuck or still-injecting start-up fails.
+* The currents of ls_reference are read on replicas, since an extracted
+* netlist renumbers its devices: unity VCVS copy the labelled nodes onto a
+* kit rppd of the geometry of XR1 and an NMOS of the geometry of XMSU3, and
+* a 0 V source in series reads each copy's current.
 * ----------------------------------------------------------------------------
 .include ../ip/ls_amplifier.spice
 
@@ -33,20 +37,32 @@ Rvr vr   vref    {rsource}
 Rl  out  0       {rload}
 Cl  out  0       {cload}
 
+* replica of XR1, the reference current
+Eiref iref_copy 0 xref.degeneration 0 1
+Viref iref_copy iref_top 0
+Xiref iref_top 0 0 rppd w=2u l=94u b=0
+
+* replica of XMSU3, the start-up injection (junctions as drawn)
+Esud  su_d 0 pbias 0 1
+Esug  su_g 0 xref.startup 0 1
+Esus  su_s 0 xref.nbias 0 1
+Vsu   su_d su_dm 0
+Xsu   su_dm su_g su_s 0 sg13_lv_nmos w=1u l=1u ad=0.34p pd=2.68u as=0.34p ps=2.68u
+
 .control
 set num_threads=1
 op
-let iref_op  = @n.xref.xmp2.nsg13_lv_pmos[ids]
+let iref_op  = abs(i(Viref))
 let igain_op = i(Vsupgain)
 let iout_op  = i(Vsupout)
 let tstop    = 6*v(ramp)
-save i(Vsupgain) i(Vsupout) v(ramp) @n.xref.xmp2.nsg13_lv_pmos[ids] @n.xref.xmsu3.nsg13_lv_nmos[ids]
+save i(Vsupgain) i(Vsupout) v(ramp) i(Viref) i(Vsu)
 tran 10n $&tstop 0 20n
 let t2 = 2*v(ramp)[0]
 let t6 = 6*v(ramp)[0]
-meas tran iref_2  find @n.xref.xmp2.nsg13_lv_pmos[ids] at=$&t2
-meas tran iref_6  find @n.xref.xmp2.nsg13_lv_pmos[ids] at=$&t6
-meas tran isu_6   find @n.xref.xmsu3.nsg13_lv_nmos[ids] at=$&t6
+meas tran iref_2  find i(Viref) at=$&t2
+meas tran iref_6  find i(Viref) at=$&t6
+meas tran isu_6   find i(Vsu) at=$&t6
 meas tran igain_m find i(Vsupgain) at=$&t2
 meas tran iout_m  find i(Vsupout) at=$&t2
 setplot new
@@ -54,8 +70,8 @@ let index    = 0
 let iref_op  = op1.iref_op
 let igain_op = op1.igain_op
 let iout_op  = op1.iout_op
-let iref_2   = tran1.iref_2
-let iref_6   = tran1.iref_6
+let iref_2   = abs(tran1.iref_2)
+let iref_6   = abs(tran1.iref_6)
 let igain_2  = tran1.igain_m
 let iout_2   = tran1.iout_m
 let isu_6    = abs(tran1.isu_6)

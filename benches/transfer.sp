@@ -62,14 +62,21 @@ Cl  OUT  0       {cload}
 
 Xdut VDD 0 SENSE_P SENSE_N VREF OUT lantern_sense
 
+* reference current, read on a replica of XR1 in ls_reference: a unity
+* VCVS copies the labelled degeneration node onto a kit rppd of the same
+* geometry, since an extracted netlist renumbers the devices
+Eiref iref_copy 0 xdut.xamp.xref.degeneration 0 1
+Viref iref_copy iref_top 0
+Xiref iref_top 0 0 rppd w=2u l=94u b=0
+
 .control
 set num_threads=1
-save v(OUT) v(sp) v(sn) v(vr) v(errmax) v(xdut.inp) v(xdut.inn) @n.xdut.xamp.xref.xmp2.nsg13_lv_pmos[ids]
+save v(OUT) v(sp) v(sn) v(vr) v(errmax) v(xdut.inp) v(xdut.inn) i(Viref)
 tran 5n 53.5u
 
 * bias and input offset at mid-scale, end of the fourth level
-meas tran iref_a find @n.xdut.xamp.xref.xmp2.nsg13_lv_pmos[ids] at=3u
-let iref_ua = iref_a*1e6
+meas tran iref_a find i(Viref) at=3u
+let iref_ua = abs(iref_a)*1e6
 echo "iref_ua = $&iref_ua"
 let difference = (v(xdut.inp) - v(xdut.inn))*1e6
 meas tran offset_uv find difference at=10.95u

@@ -34,10 +34,4 @@ XMSU3 PBIAS   startup nbias        VSS sg13_lv_nmos w=1u    l=1u  ; injects into
 * ramp without XMSU3. Only a start with the supply already up shows XMSU3
 * at work (ss, 0 C).
 
-* estimated wire loads
-CWPBIAS   PBIAS        VSS 10f
-CWNBIAS   nbias        VSS 10f
-CWDEGEN   degeneration VSS 5f
-CWSTARTUP startup      VSS 5f
-
 .ends ls_reference

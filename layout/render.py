@@ -4,20 +4,24 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 900
 HEIGHT = 700
+CAPTION_LAYER = (255, 0)
 
 # layers shown, with fill colours
 SHOWN = {
     (31, 0): 0x9fc5e8,   # NWell
     (1, 0): 0x6aa84f,    # Activ
     (5, 0): 0xcc0000,    # GatPoly
+    (128, 0): 0xc27ba0,  # PolyRes, the rppd body
     (8, 0): 0x3d85c6,    # Metal1
     (10, 0): 0xe69138,   # Metal2
     (30, 0): 0x8e7cc3,   # Metal3
     (67, 0): 0xb45f06,   # Metal5
+    (36, 0): 0x76a5af,   # MIM
     (126, 0): 0x999999,  # TopMetal1
 }
 
@@ -36,8 +40,27 @@ def render(gds, png):
         props.frame_color = colour
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
+    # caption below the block, on a layer of its own that no rule reads
+    cellview = view.active_cellview()
+    layout = cellview.layout()
+    # flat, so that thin PCells are drawn rather than shown as cell boxes
+    cellview.cell.flatten(True)
+    box = cellview.cell.dbbox()
+    caption = layout.layer(CAPTION_LAYER[0], CAPTION_LAYER[1])
+    text = f"{cellview.cell.name}: rendered by layout/render.py from {Path(gds).as_posix()}"
+    shown = box.enlarged(0.04 * box.width(), 0.1 * box.height())
+    visible_width = max(shown.width(), shown.height() * WIDTH / HEIGHT)
+    left = shown.center().x - 0.48 * visible_width
+    cellview.cell.shapes(caption).insert(
+        db.DText(text, db.DTrans(left, box.bottom - 0.06 * box.height())))
+    props = lay.LayerPropertiesNode()
+    props.source = f"{CAPTION_LAYER[0]}/{CAPTION_LAYER[1]}@1"
+    props.frame_color = 0x000000
+    props.fill_color = 0x000000
+    view.insert_layer(view.end_layers(), props)
+    view.zoom_box(shown)
+    view.max_hier_levels = 99
     view.max_hier()
-    view.zoom_fit()
     view.save_image(str(png), WIDTH, HEIGHT)
 
 

@@ -190,9 +190,9 @@ def deck_margin(elements):
     return 180 + math.degrees(np.angle(deck_gain(low, elements)))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None,
-                    reason="ngspice is not on PATH, so the loop deck cannot run")
 def test_ngspice_loop_deck(tmp_path):
+    # a missing ngspice fails here rather than skipping
+    assert shutil.which("ngspice"), "ngspice is not on PATH, so the loop deck cannot run"
     deck = CASES / "loop_ideal.cir"
     subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True,
                    stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
