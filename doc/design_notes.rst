@@ -115,3 +115,76 @@ ground rejection stays near 69 dB up to 100 kHz. The other `at=` and `when`
 reads were checked: aol reads the DC gain at 10 Hz, far below its 300 Hz
 dominant pole, and its unity-gain crossing by `when`; the transient benches
 read at fixed or ramp-scaled times that lie inside their own stimulus.
+
+9 Three source units of each side share no centroid in one row
+===============================================================
+
+The PMOS current sources of the gain stage are three units a side, in one
+row. No order of three A and three B units in six slots puts both centroids
+on the same point, so the row kept a centroid offset of one slot, which the
+offset budget does not allow for.
+
+Fix: the row has seven slots, ABB.AAB, with a dummy unit in the middle
+slot. Both sides then sit at slot 3 (layout/ls_gain.py).
+
+10 nBuLay of the output PMOS ties too close
+===========================================
+
+The first output-stage layout placed its n-well ties side by side, and the
+nBuLay that the kit draws under each tie came closer than 1.5 um to the
+next one on the same net (rule NBL.b), so DRC failed.
+
+Fix: the ties of a well stand at a pitch of 3.5 um (layout/ls_output.py).
+
+11 Network ties joined only through the substrate
+=================================================
+
+The first network layout had one substrate-tie row above the rppd units
+and one below, each with its own Metal1 bar, and the dummy units tied to
+them. Nothing but the substrate joined the two bars, so LVS saw two VSS
+nets in the layout against one in the schematic.
+
+Fix: a Metal1 strap along the right side of the array joins both bars
+(layout/ls_network.py).
+
+12 Device probes lost in the extracted netlist
+==============================================
+
+The benches read the reference current with a device probe on XMP2 of
+ls_reference and the start-up device current with one on XMSU3. Magic
+renumbers the devices of an extracted cell (X0, X1, ...), so once
+ls_reference was drawn the probes named no device and the benches could
+not run on the extracted view.
+
+Fix: the currents are read on replicas. A unity VCVS copies the labelled
+degeneration node onto a kit rppd of the geometry of XR1, and a 0 V source
+reads the copy's current; the start-up bench copies the gate, source and
+drain nodes of XMSU3 onto an NMOS of its geometry the same way. The labels
+degeneration, nbias and startup are on metal in the top cell, so the names
+stand in the extracted netlist. The replicas draw nothing from the circuit.
+In a mismatch run each replica draws its own sample, so the copy can differ
+from the drawn device by the mismatch of one rppd or one small NMOS; no row
+reads these currents in the mismatch run.
+
+13 Start-up fault patched only in the schematic
+===============================================
+
+The planted start-up fault edited ip/ls_reference.spice. Once
+ls_reference was drawn, every bench simulated its extracted netlist, which
+the schematic edit no longer reached, so the fault would have passed
+unseen.
+
+Fix: the patch makes the same slip in the schematic and in the layout
+script (the gate of XMSU1 taken to the VSS rail), and the fault rebuilds
+the GDS before its run. LVS matches the faulted pair, and the startup row
+fails on it.
+
+14 Dummy devices extracted with the tie diffusion as their junction
+===================================================================
+
+The extracted netlists give dummy transistors whose source shares a
+diffusion with a substrate or well tie junction areas of tens to a hundred
+square micrometres (for example as=113.6p in ls_reference). Magic counts
+the whole connected diffusion as the dummy's junction. Every terminal of
+such a dummy is on VSS or VDD, so the oversized junction loads only a
+supply; nothing was changed.

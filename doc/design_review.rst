@@ -131,7 +131,11 @@ against the benches as built.
      - serious
      - Drawn blocks get configurations of kind analog, and aol, loop and
        settle are run with the extracted ls_gain, ls_output and ls_network.
-     - not built yet (signoff/pending).
+     - signoff/lantern_sense.toml gives all five leaf blocks their built
+       GDS with parasitics = "c", so every bench, the mismatch run
+       included, simulates the extracted netlists; open_loop_gain,
+       phase_margin and settling met at every corner in the run of
+       2026-12-25. Each block's own configuration holds it to DRC and LVS.
    * - 11
      - An AC signal on SENSE_P moves the input common mode by 2/3 of OUT,
        so the aol reading mixes in the common-mode gain and can pass a
@@ -185,6 +189,9 @@ found in that reading.
      - The condition is read as `const.read_hz` and each bench prints the
        frequency that it read (at_hz) beside the figure.
      - benches/psrr.sp and benches/ground.sp print at_hz in every run of
-       the supply_rejection and ground_rejection rows; signoff sim with
-       ripple_freq at 1 kHz, 100 kHz and 1 MHz gives 68.8, 29.0 and
-       10.0 dB at typical.
+       the supply_rejection and ground_rejection rows;
+       tests/test_bench_read.py runs the control block of each bench on
+       two first-order high-pass filters of known response at 1 kHz and
+       100 kHz, and shows that the old read lands 40 dB away; signoff sim
+       on the extracted blocks with ripple_freq at 1 kHz, 100 kHz and
+       1 MHz gives 68.8, 28.9 and 10.0 dB at typical.

@@ -4,7 +4,7 @@ lantern-sense is a remote-sense difference amplifier for core-rail telemetry on 
 
     OUT = VREF + (SENSE_P - SENSE_N) / 2        SENSE_P - SENSE_N = 0.5 to 1.1 V
 
-Every block is a hand-written SPICE subcircuit under `ip/`, simulated as transistors with junction areas and estimated wire loads. Nothing is drawn yet.
+Every block is a hand-written SPICE subcircuit under `ip/`. The five leaf blocks are drawn from the kit's PCells by one short KLayout script each under `layout/`, and every bench of the sign-off simulates their extracted netlists (Magic, device junctions and wire capacitance, no wire resistance). A top-level assembly of the five drawn blocks is not built yet.
 
 ## 1 Block diagram
 
@@ -20,17 +20,17 @@ The amplifier follows the Low-Voltage Op-Amp Design Report (Part 1: Biasing Circ
                        |    +------------------------------------------+    |
     SENSE_N --R3 100k--+--R4 50k--------------------------------------------+
 
-The blocks are listed in the table below. The gain-stage and output-stage supply currents are from the operating point of the startup bench at typical (SENSE_P = 0.8 V, OUT = 0.5 V), the reference current from every bench, and the bias current is what remains of the iq figure.
+The blocks are listed in the table below. The gain-stage and output-stage supply currents are from the operating point of the startup bench at typical (SENSE_P = 0.8 V, OUT = 0.5 V), the reference current from every bench, and the bias current is what remains of the iq figure, all on the extracted netlists (`signoff run signoff/lantern_sense.toml`, 2026-12-25). The areas are the bounding boxes of the built GDS, from each block's own configuration.
 
-| Block | File | Content | Supply current, typical |
-|---|---|---|---|
-| ls_reference | ip/ls_reference.spice | beta multiplier on rppd, three-transistor start-up | 2 x 4.87 uA |
-| ls_bias | ip/ls_bias.spice | wide-swing cascode bias, floating-source bias stacks | 35 uA |
-| ls_gain | ip/ls_gain.spice | PMOS pair in its own n-well, NMOS sinks and cascodes, PMOS cascode load, left floating source | 39.7 uA |
-| ls_output | ip/ls_output.spice | right floating source, class-AB output, 2 x 10 pF MIM to CP and CN | 103 uA, of which 53 uA go to the load and network |
-| ls_network | ip/ls_network.spice | R1 to R4 as strings of one 25 kohm rppd unit | |
-| ls_amplifier | ip/ls_amplifier.spice | wiring of the four amplifier blocks | |
-| lantern_sense | ip/lantern_sense.spice | ls_amplifier and ls_network | 135 uA less load and network (iq) |
+| Block | File | Content | Supply current, typical | Layout, area |
+|---|---|---|---|---|
+| ls_reference | ip/ls_reference.spice | beta multiplier on rppd, three-transistor start-up | 2 x 4.87 uA | layout/ls_reference.py, 3385 um2 |
+| ls_bias | ip/ls_bias.spice | wide-swing cascode bias, floating-source bias stacks | 35 uA | layout/ls_bias.py, 2688 um2 |
+| ls_gain | ip/ls_gain.spice | PMOS pair in its own n-well, NMOS sinks and cascodes, PMOS cascode load, left floating source | 39.7 uA | layout/ls_gain.py, 6090 um2 |
+| ls_output | ip/ls_output.spice | right floating source, class-AB output, 2 x 10 pF MIM to CP and CN | 103 uA, of which 53 uA go to the load and network | layout/ls_output.py, 18752 um2 |
+| ls_network | ip/ls_network.spice | R1 to R4 as strings of one 25 kohm rppd unit | | layout/ls_network.py, 11097 um2 |
+| ls_amplifier | ip/ls_amplifier.spice | wiring of the four amplifier blocks | | not drawn |
+| lantern_sense | ip/lantern_sense.spice | ls_amplifier and ls_network | 135 uA less load and network (iq) | not drawn |
 
 The top cell has the pins below.
 
@@ -45,66 +45,106 @@ The top cell has the pins below.
 
 ## 2 Results
 
-The table gives every row of the specification. Each figure comes from `signoff run signoff/lantern_sense.toml` on the schematic netlists (transistors, estimated wire loads, no layout), at the typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives) corners. None is from an extracted layout or from the model yet.
+The table gives every row of the specification. Each figure comes from `signoff run signoff/lantern_sense.toml` of 2026-12-25, with all five leaf blocks extracted from their built GDS (parasitics = "c"), at the typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives) corners. No figure below comes from the schematic or from the model.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_typical, transfer error (sensed) | at most 20 mV | 0.066 mV | typical | met, schematic |
-| function, transfer error (sensed) | at most 20 mV | 0.073 mV | fast_hot | met, schematic |
-| transfer_mismatch, share of 40 samples within 20 mV | at least 0.975 | 1 (worst sample 7.9 mV) | slow_cold | met, schematic |
-| open_loop_gain, loaded | at least 60 dB | 73.5 dB | fast_hot, SENSE_P = 0.5 V | met, schematic |
-| open_loop_gain_typical (stretch) | at least 72 dB | 77.7 dB | typical, SENSE_P = 0.5 V | met, schematic |
-| phase_margin | at least 60 deg | 75.4 deg | fast_hot, SENSE_P = 0.5 V | met, schematic |
-| settling, 0.25 V step to 1 mV | at most 1.5 us | 0.82 us | slow_cold | met, schematic |
-| supply_rejection at 1 kHz | at least 50 dB | 83.9 dB | typical | met, schematic |
-| ground_rejection at 100 kHz (stretch) | at least 40 dB | 68.3 dB | fast_hot | met, schematic |
-| startup, bias error after a 10 us ramp | at most 1 % | 1.5e-5 % | typical | met, schematic |
-| quiescent_current | at most 240 uA | 135 uA | typical | met, schematic |
-| model_settling, model against transistors | at most 15 % | none | | pending, no model yet |
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, transfer error (sensed) | at most 20 mV | 0.066 mV | | | met, extracted |
+| function, transfer error (sensed) | at most 20 mV | 0.066 mV | 0.051 mV | 0.073 mV | met, extracted |
+| transfer_mismatch, share of 40 samples within 20 mV | at least 0.975 | | 1 (worst sample 7.2 mV) | | met, extracted |
+| open_loop_gain, loaded, worse of SENSE_P = 0.5 and 1.1 V | at least 60 dB | 77.7 dB | 79.9 dB | 73.5 dB | met, extracted |
+| open_loop_gain_typical (stretch) | at least 72 dB | 77.7 dB | | | met, extracted |
+| phase_margin, worse of SENSE_P = 0.5 and 1.1 V | at least 60 deg | 78.4 deg | 80.2 deg | 75.6 deg | met, extracted |
+| settling, 0.25 V step to 1 mV | at most 1.5 us | 0.60 us | 0.82 us | 0.40 us | met, extracted |
+| supply_rejection at 1 kHz | at least 50 dB | 68.8 dB | 66.8 dB | 71.0 dB | met, extracted |
+| ground_rejection at 100 kHz (stretch) | at least 40 dB | 69.3 dB | 70.2 dB | 68.3 dB | met, extracted |
+| startup, bias error after a 10 us ramp | at most 1 % | 4.6e-5 % | 5.3e-6 % | 2.1e-5 % | met, extracted |
+| quiescent_current | at most 240 uA | 135 uA | | | met, extracted |
+| model_settling, model against transistors | at most 15 % | | | | pending, no model yet |
 
-The rows are judged on schematics only. Gain, phase margin and settling must also hold on the extracted layout of ls_gain, ls_output and ls_network, which is not drawn yet. The verdict of the run is therefore SIGNOFF OPEN, with every open item listed in `signoff/pending`.
+The verdict of the run is SIGNOFF OPEN: the one open item is model_settling, listed in `signoff/pending` with the model, its planted fault and the datasheet. The two planted circuit faults were caught in the same run.
 
-Further figures from the same run are listed below.
+The rejection rows read their figure at the condition's frequency, and each bench prints the frequency it read (at_hz). The figures at the other frequency of interest, from `signoff sim` of the same benches on the same extracted netlists with `--at`, are below. They are figures only: the specification sets supply rejection at 1 kHz and ground rejection at 100 kHz.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| supply rejection, 100 kHz | 28.9 dB | 26.9 dB | 31.2 dB |
+| supply rejection, 1 MHz | 10.0 dB | 8.7 dB | 11.7 dB |
+| ground rejection, 1 kHz | 69.3 dB | 70.1 dB | 68.3 dB |
+
+Further figures from the sign-off run are listed below; the saturation margins come from `signoff sim signoff/lantern_sense.toml margins` at each corner, on the same extracted netlists.
 
 | Figure | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
 | reference current | 4.87 uA | 3.74 uA | 7.27 uA | every bench (iref_ua) |
-| amplifier unity-gain frequency | 2.14 MHz | 1.69 MHz | 2.78 MHz | aol |
-| loop crossover, SENSE_P = 0.5 V | 1.41 MHz | 1.11 MHz | 1.82 MHz | loop |
-| phase lag of 135 deg (output pole estimate) | 5.7 MHz | 5.4 MHz | 6.0 MHz | loop |
-| least saturation margin, SENSE_P = 0.5 and 1.1 V | 29 mV | 23 mV | 25 mV | aol, loop |
-| input offset sigma, 40 samples | | 0.85 mV | | transfer |
+| amplifier unity-gain frequency | 2.13 MHz | 1.68 MHz | 2.77 MHz | aol |
+| loop crossover, SENSE_P = 0.5 V | 1.40 MHz | 1.11 MHz | 1.81 MHz | loop |
+| phase lag of 135 deg (output pole estimate) | 5.8 MHz | 5.5 MHz | 6.1 MHz | loop |
+| least saturation margin, SENSE_P = 0.5 and 1.1 V | 29.5 mV (PMOS source) | 22.9 mV (tail) | 24.7 mV (PMOS cascode) | margins |
+| input offset sigma, 40 samples | | 1.0 mV | | transfer |
 
-`make crossings` runs the aol, loop, psrr and startup benches at the crossings that CI does not run: ff at 100 C and 1.14 V with bcs passives, ss at 0 C and 1.26 V, ss at 0 C and 1.14 V with bcs passives, and ff at 100 C and 1.26 V with wcs passives. Its run on the schematic met every row. The worst figures were 73.1 dB of gain, 75.9 deg of phase margin, 82.8 dB of supply rejection and 3e-5 % start-up error, with a least saturation margin of 20.5 mV (ff, 100 C, 1.14 V, SENSE_P = 1.1 V) and a reference current from 3.93 to 6.99 uA.
+`make crossings` runs the aol, loop, psrr and startup benches at the crossings that CI does not run: ff at 100 C and 1.14 V with bcs passives, ss at 0 C and 1.26 V, ss at 0 C and 1.14 V with bcs passives, and ff at 100 C and 1.26 V with wcs passives. Its run of 2026-12-25 on the five extracted blocks ended SIGNOFF PASS and met every row. The worst figures were 73.2 dB of gain (ff, 100 C, 1.26 V, wcs passives), 76.1 deg of phase margin (ff, 100 C, 1.14 V), 67.2 dB of supply rejection at 1 kHz (ss, 0 C, 1.26 V) and 1.8e-5 % start-up error, with a reference current from 3.93 to 6.99 uA. The margins bench, run by `signoff sim crossings/crossings.toml margins` at each crossing, gave a least saturation margin of 20.5 mV (NMOS cascode of the right side, ff, 100 C, 1.14 V), 20.8 mV, 21.7 mV and 25.7 mV at the other three, none below 20 mV.
 
 ## 3 Sign-off
 
-`signoff` is a tool the project needs: it runs the benches at every corner and the mismatch row, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The configuration is `signoff/lantern_sense.toml`, and it includes `signoff/lantern_sense.limits.toml`, an equal copy of the locked limits.
+`signoff` is a tool the project needs: it runs the benches at every corner and the mismatch row, checks each drawn block's layout, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The configurations are listed below.
 
-Two planted faults are listed in the configuration. `tests/faults/startup_never_releases.patch` puts the gate of the start-up sense device on VSS, and must fail the startup row. `tests/faults/r3_to_vss.patch` wires R3 to the local ground instead of SENSE_N, and must fail function_typical through the ±50 mV ground levels of the transfer bench. Both were caught in the run above.
+| Configuration | Kind | What it judges | Last line, 2026-12-25 |
+|---|---|---|---|
+| signoff/lantern_sense.toml | models | every row of the specification on the five extracted blocks, the mismatch row, two planted circuit faults; includes `signoff/lantern_sense.limits.toml`, an equal copy of the locked limits | SIGNOFF OPEN (model_settling) |
+| signoff/ls_network.toml | analog | DRC, LVS, R2/R1 and R4/R3 ratio error at most 0.05 % (0.00016 %, benches/ratio.sp) | SIGNOFF PASS |
+| signoff/ls_gain.toml | analog | DRC, LVS, gain-stage supply current 24 to 67 uA (30.4 to 60.6 uA, benches/gain_current.sp), the planted layout fault | SIGNOFF PASS |
+| signoff/ls_output.toml | analog | DRC, LVS, output NMOS quiescent current at least 20 uA at SENSE_P = 0.5 and 1.1 V (least 29.4 uA, benches/output_current.sp) | SIGNOFF PASS |
+| signoff/ls_bias.toml | analog | DRC, LVS, least saturation margin of the biased devices at least 20 mV (least 22.9 mV, margins bench) | SIGNOFF PASS |
+| signoff/ls_reference.toml | analog | DRC, LVS, reference current 3 to 9 uA after a supply ramp (3.74 to 7.27 uA, benches/reference_current.sp) | SIGNOFF PASS |
 
-## 4 Getting started
+The block configurations share the three corners of the locked limits (`signoff/common/corners.toml`). Their rows are the project's own checks of one block alone; their windows come from the plan's bias and current budgets, not from the specification.
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, Python 3 with numpy and pytest, and make. Each command below does all of its set-up on a fresh machine, as root.
+Three planted faults are listed, each a patch that the run applies to a copy:
+
+- `tests/faults/startup_never_releases.patch` puts the gate of the start-up sense device XMSU1 on VSS, in the schematic and in the layout script alike, and must fail the startup row (lantern_sense).
+- `tests/faults/r3_to_vss.patch` wires R3 to the local ground instead of SENSE_N, and must fail function_typical through the ±50 mV ground levels of the transfer bench (lantern_sense).
+- `tests/faults/pair_unit_swapped.patch` types one unit of the second input-pair row on the wrong side in `layout/ls_gain.py`, and must fail LVS (ls_gain).
+
+All three were caught in the runs of 2026-12-25.
+
+## 4 Layout
+
+Each drawn block has one KLayout Python script under `layout/` that places the kit's PCells (SG13_dev: nmos, pmos, rppd, cmim, ptap1, ntap1) one at a time and draws its straps, vias and port labels; `layout/kit.py` holds the few drawing calls they share. `make layout` writes `build/gds/{cell}.gds` from source; no GDS is committed. The input pair is a common-centroid array of 16 units in two rows with dummies at both ends, in its own n-well tied to the tail node; the network's twelve 25 kohm units are interdigitated so that R1 and R3 share a centroid and R2 and R4 another, with a dummy unit at each end; the reference has XMN1 between the four XMN2 units, its PMOS mirror interdigitated with dummies, and its start-up devices apart.
+
+`make rules` runs the project's own measure of the two rules that the specification names, on every built GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing of Metal1, Metal2 to Metal5 and TopMetal2 (`measure/layout_rules.py`, tested on small layouts written by `tests/test_layout_rules.py`). `make plots` draws `doc/layout_{cell}.png` from the built GDS with `layout/render.py`, and each picture names the script and GDS it came from.
+
+| Block | View |
+|---|---|
+| ls_gain | doc/layout_ls_gain.png |
+| ls_output | doc/layout_ls_output.png |
+| ls_network | doc/layout_ls_network.png |
+| ls_bias | doc/layout_ls_bias.png |
+| ls_reference | doc/layout_ls_reference.png |
+
+## 5 Getting started
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, KLayout's Python module, Python 3 with numpy and pytest, and make. Each command below does all of its set-up on a fresh machine, as root.
 
     make setup transfer     # the transfer bench at typical, with its figures
-    make setup test         # the tests of the measurement code
+    make setup test         # the tests of the measurement code and benches
 
-`make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its first whole run took 63 s on an 8-core machine.
+`make layout` builds the GDS of the drawn blocks, which every sign-off run needs; `make sim BENCH=loop CORNER=fast_hot` then runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the GDS with `make layout`, runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time.
 
-## 5 Benches
+## 6 Benches
 
-Every bench is a plain ngspice deck under `benches/`. The sources reach SENSE_P, SENSE_N and VREF through `{rsource}` with `{edge}` edges, OUT is loaded with `{rload}` and `{cload}`, and the supply is `{vdd}`. The table below lists them.
+Every bench of the IP is a plain ngspice deck under `benches/`. The sources reach SENSE_P, SENSE_N and VREF through `{rsource}` with `{edge}` edges, OUT is loaded with `{rload}` and `{cload}`, and the supply is `{vdd}`. The currents of ls_reference are read on replicas (a unity VCVS copying a labelled node onto a kit device of the drawn geometry), because an extracted netlist renumbers its devices. The table below lists them.
 
 | Bench | Figure | Method |
 |---|---|---|
 | transfer | error_mv, within | seven-level staircase of SENSE_P, repeated with SENSE_N at 0, +50 and -50 mV; OUT read at the end of each level by `measure.transfer` |
-| aol | gain_db | OUT / (INP - INN) with the AC signal on SENSE_N; saturation margins |
-| loop | pm_deg | double injection between the amplifier output and the node of R4 and the load, `measure.loop`; saturation margins |
+| aol | gain_db | OUT / (INP - INN) with the AC signal on SENSE_N |
+| loop | pm_deg | double injection between the amplifier output and the node of R4 and the load, `measure.loop` |
 | settle | settle_us | 0.5 V steps at SENSE_P, up and down from 0.5 V and from 0.6 V, every edge timed by `measure.settle` |
-| psrr | rejection_db | AC on VDD at 1 kHz, SENSE_P = 0.5 and 1.1 V |
-| ground | rejection_db | AC common to SENSE_P and SENSE_N at 100 kHz, SENSE_P = 0.5 and 1.1 V |
+| margins | margin_min_mv | `measure.margins` finds the cascodes, sinks, sources and floating sources in the simulated netlist by model, gate and terminals, and prints VDS - VDSAT of each at SENSE_P = 0.5 and 1.1 V |
+| psrr | rejection_db, at_hz | AC on VDD, read at ripple_freq (1 kHz in the row), SENSE_P = 0.5 and 1.1 V |
+| ground | rejection_db, at_hz | AC common to SENSE_P and SENSE_N, read at ground_freq (100 kHz in the row), SENSE_P = 0.5 and 1.1 V |
 | startup | error_pct | 10 us VDD ramp against an operating point at full supply, `measure.startup` |
 | iq | iq_ua | supply current less the load and network currents, from a transient |
 
-The Python measurements in `measure/` are tested in `tests/` on signals with known answers and on an ngspice loop of known phase margin.
+The Python measurements in `measure/` are tested in `tests/` on signals with known answers and on an ngspice loop of known phase margin; `tests/test_bench_read.py` runs the control blocks of the psrr and ground benches on first-order high-pass filters of known response and fails if the read lands on another point of the sweep.
