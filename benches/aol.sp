@@ -38,7 +38,10 @@ echo "vout_v = $&vout_v"
 
 ac dec 20 1 1e9
 let gain = db(v(OUT)/(v(xdut.inp) - v(xdut.inn)))
+* DC gain read at 10 Hz, a decade and a half below the dominant pole
 meas ac gain_db find gain at=10
+meas ac gain_at_hz find frequency at=10
+echo "gain_at_hz = $&gain_at_hz"
 meas ac ugf_hz when gain=0
 let ugf_mhz = ugf_hz/1e6
 echo "ugf_mhz = $&ugf_mhz"

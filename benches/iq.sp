@@ -54,5 +54,7 @@ meas tran iq_low_a  avg iq_low  from=10u to=20u
 meas tran iq_high_a avg iq_high from=10u to=20u
 let iq_ua = 1e6*max(iq_low_a, iq_high_a)
 echo "iq_ua = $&iq_ua"
+echo "window_from_us = 10"
+echo "window_to_us = 20"
 .endc
 .end

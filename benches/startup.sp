@@ -60,6 +60,10 @@ save i(Vsupgain) i(Vsupout) v(ramp) i(Viref) i(Vsu)
 tran 10n $&tstop 0 20n
 let t2 = 2*v(ramp)[0]
 let t6 = 6*v(ramp)[0]
+let t2_us = t2*1e6
+let t6_us = t6*1e6
+echo "read_2_us = $&t2_us"
+echo "read_6_us = $&t6_us"
 meas tran iref_2  find i(Viref) at=$&t2
 meas tran iref_6  find i(Viref) at=$&t6
 meas tran isu_6   find i(Vsu) at=$&t6

@@ -80,6 +80,7 @@ let iref_ua = abs(iref_a)*1e6
 echo "iref_ua = $&iref_ua"
 let difference = (v(xdut.inp) - v(xdut.inn))*1e6
 meas tran offset_uv find difference at=10.95u
+echo "offset_at_us = 10.95"
 
 let out = v(OUT)
 let sp = v(sp)
