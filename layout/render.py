@@ -40,11 +40,9 @@ def render(gds, png):
         props.frame_color = colour
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
-    # caption below the block, on a layer of its own that no rule reads
+    # caption below the block, on a layer of its own, in the view's copy only
     cellview = view.active_cellview()
     layout = cellview.layout()
-    # flat, so that thin PCells are drawn rather than shown as cell boxes
-    cellview.cell.flatten(True)
     box = cellview.cell.dbbox()
     caption = layout.layer(CAPTION_LAYER[0], CAPTION_LAYER[1])
     text = f"{cellview.cell.name}: rendered by layout/render.py from {Path(gds).as_posix()}"
@@ -59,7 +57,6 @@ def render(gds, png):
     props.fill_color = 0x000000
     view.insert_layer(view.end_layers(), props)
     view.zoom_box(shown)
-    view.max_hier_levels = 99
     view.max_hier()
     view.save_image(str(png), WIDTH, HEIGHT)
 
