@@ -88,6 +88,17 @@ class Block:
         self.top.shapes(self.layer(layer)).insert(box)
         return box
 
+    def terminals(self, device, x, **params):
+        """Metal1 strip centres and gate spans in x of a variant placed at x um."""
+        shapes = self.shapes(device, **params)
+        strips = sorted({x + (box.left + box.right) / 2 for box in shapes["Metal1"]})
+        gates = sorted({(x + box.left, x + box.right) for box in shapes["GatPoly"]})
+        return strips, gates
+
+    def contact(self, x, y):
+        """One 0.16 um Cont square centred on (x, y) um."""
+        return self.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
     def via(self, bottom, top, x, y, columns=1, rows=2):
         """Via stack from bottom metal to top metal, centred on (x, y) um."""
         return self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top,

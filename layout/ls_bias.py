@@ -107,8 +107,7 @@ def place_mos(block, kind, size, x, top):
 
     active = max(shapes["Activ"], key=lambda box: box.width() * box.height())
     right = x + active.right
-    strips = sorted({x + (box.left + box.right) / 2 for box in shapes["Metal1"]})
-    polys = sorted({(x + box.left, x + box.right) for box in shapes["GatPoly"]})
+    strips, polys = block.terminals(kind, x, **params(size))
 
     # gate extensions, bar and side contact
     for left, poly_right in polys:
@@ -116,7 +115,7 @@ def place_mos(block, kind, size, x, top):
     pad_x = right + PAD_OFFSET
     pad_y = top + (BAR_LOW + BAR_HIGH) / 2
     block.rect("GatPoly", polys[0][0], top + BAR_LOW, pad_x + 0.2, top + BAR_HIGH)
-    block.rect("Cont", pad_x - 0.08, pad_y - 0.08, pad_x + 0.08, pad_y + 0.08)
+    block.contact(pad_x, pad_y)
     block.rect("Metal1", pad_x - 0.15, pad_y - 0.15, pad_x + 0.15, pad_y + 0.15)
     return strips, (pad_x, pad_y), right, top - height
 

@@ -128,7 +128,7 @@ class Gain:
         block.rect("GatPoly", left, y + bar_y1, right, y + bar_y2)
         centres = [x + (g.left + g.right) / 2 for g in gates]
         for centre in centres:
-            block.rect("Cont", centre - 0.08, bar_c - 0.08, centre + 0.08, bar_c + 0.08)
+            block.contact(centre, bar_c)
         m1_left, m1_right = centres[0] - 0.3, centres[-1] + 0.3
         # dummy gate, source and drain all on the supply, so LVS drops it
         if cell["dummy"]:

@@ -54,7 +54,7 @@ def gate_bar(block, x, y, width, fingers, metal_left=None, metal_right=None):
     block.rect("GatPoly", first, y + width + 0.10, last, y + width + 0.62)
     for finger in range(fingers):
         centre = x + 0.59 + finger * FINGER_PITCH
-        block.rect("Cont", centre - 0.08, y + width + 0.30, centre + 0.08, y + width + 0.46)
+        block.contact(centre, y + width + 0.38)
     left = metal_left if metal_left is not None else first + 0.10
     right = metal_right if metal_right is not None else last - 0.10
     block.rect("Metal1", left, y + width + 0.23, right, y + width + 0.53)

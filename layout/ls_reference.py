@@ -51,17 +51,14 @@ RIGHT_EDGE   = 95.2
 
 def contact(block, x, y):
     """Poly contact with its Metal1 pad, centred on (x, y)."""
-    block.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    block.contact(x, y)
     block.rect("Metal1", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
 
 
 def mos(block, kind, size, x, y):
     """Place a MOS with its active corner at (x, y); return strip centres and gate spans."""
-    shapes = block.shapes(kind, **size)
     block.pcell(kind, x, y, **size)
-    strips = sorted({x + (box.left + box.right) / 2 for box in shapes["Metal1"]})
-    gates = sorted({(x + box.left, x + box.right) for box in shapes["GatPoly"]})
-    return strips, gates
+    return block.terminals(kind, x, **size)
 
 
 def strip(block, x, y1, y2):
@@ -73,7 +70,7 @@ def gate_bar(block, gates, edge, bar_y):
     low, high = sorted((edge, bar_y + (0.25 if bar_y > edge else -0.25)))
     for left, right in gates:
         block.rect("GatPoly", left, low, right, high)
-        block.rect("Cont", (left + right) / 2 - 0.08, bar_y - 0.08, (left + right) / 2 + 0.08, bar_y + 0.08)
+        block.contact((left + right) / 2, bar_y)
     block.rect("GatPoly", gates[0][0], bar_y - 0.25, gates[-1][1], bar_y + 0.25)
 
 
@@ -87,7 +84,7 @@ def dummy(block, kind, size, x, y, height, rail_y):
     else:
         edge, pad_y, plate = y + height, y + height + 0.55, (y + height - 0.2, rail_y)
     block.rect("GatPoly", left, min(edge, pad_y - 0.25), right, max(edge, pad_y + 0.25))
-    block.rect("Cont", centre - 0.08, pad_y - 0.08, centre + 0.08, pad_y + 0.08)
+    block.contact(centre, pad_y)
     block.rect("Metal1", strips[0] - 0.08, plate[0], strips[-1] + 0.08, plate[1])
     return x + 2.68
 
@@ -161,7 +158,7 @@ def draw(path):
     hold_strips, hold_gates = mos(block, "nmos", HOLD, HOLD_X, HOLD_Y)
     (left, right), = hold_gates
     block.rect("GatPoly", left, HOLD_Y + 4.0, right, NBAR_Y + 0.25)
-    block.rect("Cont", (left + right) / 2 - 0.08, NBAR_Y - 0.08, (left + right) / 2 + 0.08, NBAR_Y + 0.08)
+    block.contact((left + right) / 2, NBAR_Y)
     strip(block, hold_strips[0], HOLD_Y, rail_y)
     strip(block, hold_strips[1], HOLD_Y, STARTUP_Y)
 
