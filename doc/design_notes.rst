@@ -188,3 +188,18 @@ square micrometres (for example as=113.6p in ls_reference). Magic counts
 the whole connected diffusion as the dummy's junction. Every terminal of
 such a dummy is on VSS or VDD, so the oversized junction loads only a
 supply; nothing was changed.
+
+15 Network tracks placed in hash order
+======================================
+
+Two builds of layout/ls_network.py from the same source gave different
+Metal1 and Metal2 geometry. The script sorted the set of top-side nets on
+one key only, whether the net is a port, so nets of equal key kept the
+order of Python's string hashing, which changes from process to process.
+DRC and LVS passed either way; the extracted wire capacitance did not stay
+the same, and the fast_hot phase margin moved in the second decimal
+(75.64 and 75.62 deg, loop bench, signoff sim on the extracted blocks).
+
+Fix: the net name breaks ties. Builds with PYTHONHASHSEED 1, 2 and 3 now
+give the same geometry, and the four other block scripts gave the same
+geometry under two seeds.

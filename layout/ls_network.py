@@ -46,8 +46,9 @@ def draw(path):
     for slot in range(len(PATTERN) + 2):
         block.pcell("rppd", slot * PITCH, 0.0, **UNIT)
 
-    # one Metal2 track per net on each side, ports run to the left edge
-    top_nets = sorted({nets[0] for nets in slots.values()}, key=PORTS.__contains__)
+    # one Metal2 track per net on each side, ports run to the left edge; the
+    # name breaks ties, so the order does not follow Python's string hashing
+    top_nets = sorted({nets[0] for nets in slots.values()}, key=lambda net: (net in PORTS, net))
     bottom_nets = sorted({nets[1] for nets in slots.values()})
     tracks = {}
     for index, net in enumerate(top_nets):
