@@ -129,7 +129,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, K
     make setup transfer     # the transfer bench at typical, with its figures
     make setup test         # the tests of the measurement code and benches
 
-`make layout` builds the GDS of the drawn blocks, which every sign-off run needs; `make sim BENCH=loop CORNER=fast_hot` then runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the GDS with `make layout`, runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its run of 2026-12-25 on a clean clone, with an empty HOME, took 225 s on an 8-core machine and exited 0 (SIGNOFF OPEN for lantern_sense on model_settling, SIGNOFF PASS for the five blocks).
+`make layout` builds the GDS of the drawn blocks, which every sign-off run needs; `make sim BENCH=loop CORNER=fast_hot` then runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the GDS with `make layout`, runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25, on a fresh clone with an empty HOME, took 351 s on an 8-core machine (an earlier run the same day took 225 s; in the last run the spec item of lantern_sense took 253 s) and exited 0 (SIGNOFF OPEN for lantern_sense on model_settling only, faults 2 of 2 caught, SIGNOFF PASS for the five blocks).
 
 ## 6 Benches
 
