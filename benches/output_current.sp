@@ -43,11 +43,14 @@ meas tran sense_v  avg v(sp) from=10u to=20u
 meas tran branch_a avg i(Vsupout) from=10u to=20u
 meas tran load_a   avg i(Vload) from=10u to=20u
 
-* bias check and the point read
+* bias check and the point read (reference at 20 us, averages over 10-20 us)
 let iref_ua = abs(iref_a)*1e6
 let sense_read_v = sense_v
 let out_read_v = out_v
 echo "iref_ua = $&iref_ua"
+echo "iref_read_us = 20"
+echo "window_from_us = 10"
+echo "window_to_us = 20"
 echo "sense_read_v = $&sense_read_v"
 echo "out_read_v = $&out_read_v"
 
