@@ -145,6 +145,18 @@ def draw(path):
         track_y = {net: lowest - CHANNEL_GAP - index * TRACK_PITCH for index, net in enumerate(channel_nets)}
         spans = {net: [] for net in channel_nets}
 
+        rail_mid = tap_bottom + tap_height / 2
+
+        def strap(net, rail_net, x, reach, half):
+            """Metal1 from a terminal at height reach to its rail or to its channel track."""
+            if net == rail_net:
+                block.rect("Metal1", x - half, reach, x + half, rail_mid)
+            if net in track_y:
+                y = track_y[net]
+                block.rect("Metal1", x - half, y, x + half, reach)
+                block.via("Metal1", "Metal2", x, y, 1, 1)
+                spans[net].append(x)
+
         x = 0.0
         for rail_net, devices in groups:
             group_left = x
@@ -155,22 +167,10 @@ def draw(path):
                 # strips alternate source and drain, from the left
                 nets = [source if index % 2 == 0 else drain for index in range(len(strips))]
                 for strip_x, net in zip(strips, nets):
-                    if net == rail_net:
-                        block.rect("Metal1", strip_x - 0.08, top, strip_x + 0.08, tap_bottom + tap_height / 2)
-                    if net in track_y:
-                        y = track_y[net]
-                        block.rect("Metal1", strip_x - 0.08, y, strip_x + 0.08, top)
-                        block.via("Metal1", "Metal2", strip_x, y, 1, 1)
-                        spans[net].append(strip_x)
+                    strap(net, rail_net, strip_x, top, 0.08)
 
                 # gate line from the side contact
-                if gate == rail_net:
-                    block.rect("Metal1", pad_x - 0.1, pad_y, pad_x + 0.1, tap_bottom + tap_height / 2)
-                if gate in track_y:
-                    y = track_y[gate]
-                    block.rect("Metal1", pad_x - 0.1, y, pad_x + 0.1, pad_y)
-                    block.via("Metal1", "Metal2", pad_x, y, 1, 1)
-                    spans[gate].append(pad_x)
+                strap(gate, rail_net, pad_x, pad_y, 0.1)
                 group_right = pad_x + 0.2
                 x = right + DEVICE_GAP
             x = group_right + GROUP_GAP
