@@ -7,10 +7,12 @@ CROSSINGS := crossings/crossings.toml
 PYTHON    ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
+MODEL  := build/model/ls_amplifier_model.osdi
+
 BLOCKS := $(basename $(notdir $(wildcard layout/ls_*.py)))
 GDS    := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all setup test layout rules plots transfer sim signoff crossings clean
+.PHONY: all setup test layout model rules plots transfer sim signoff crossings clean
 
 all: test
 
@@ -20,7 +22,7 @@ setup:
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # measurement code tests
 test:
@@ -31,6 +33,13 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	cd layout && $(KLAYOUT_PYTHON) $*.py ../$@
+
+# the amplifier model, compiled from source; [spice] osdi loads it
+model: $(MODEL)
+
+$(MODEL): model/ls_amplifier_model.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # own measure of LU.b and the wide-metal spacing rules on every drawn block
 rules: layout

@@ -8,6 +8,7 @@
 .include ../ip/lantern_sense.spice
 .include ../ip/ls_amplifier.spice
 
+* ---- step: model/fit.py runs these lines, up to the end mark, on the model too
 .param dwell = 3u
 .param rise  = {edge}
 .param low1  = 0.5
@@ -34,6 +35,7 @@ Rl  OUT  0       {rload}
 Cl  OUT  0       {cload}
 
 Xdut VDD 0 SENSE_P SENSE_N VREF OUT lantern_sense
+* ---- end of step
 
 * reference current, read on a replica of XR1 in ls_reference: a unity
 * VCVS copies the labelled degeneration node onto a kit rppd of the same

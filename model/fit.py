@@ -1,0 +1,270 @@
+# ----------------------------------------------------------------------------
+# fit.py    the model bench: fit the Verilog-A model at one corner and check it
+# ----------------------------------------------------------------------------
+# A command bench of signoff/lantern_sense.toml. At the corner that signoff
+# sets, it runs the transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+# (open-loop AC, VDD-to-OUT AC, the open-loop DC sweep and the step of the
+# settle bench), fits the parameters of model/ls_amplifier_model.va, runs the
+# model with the same network of rppd units (the ls_network of the same
+# netlist) on the same AC sweep, DC sweep and step, and prints the fitted
+# parameters, the model's own offset and limits, the supply-coupling error
+# over its band and settle_error_pct.
+# It exits non-zero when a simulation or a fit fails, or when the model's
+# supply coupling is more than SUPPLY_BOUND_DB off the transistors'.
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.wrdata import DataError, columns, constant, format_figures, read
+from model import fitting
+from model.fitting import FitError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LEAVES = ["ls_reference", "ls_bias", "ls_gain", "ls_output", "ls_network"]
+
+# Feedback factor of the network, R3 / (R3 + R4)
+BETA = 100e3 / 150e3
+# Output level at which the model's offset is defined (SENSE_P = 0.8 V), V
+VO0 = 0.5
+# Supply-coupling band and the largest model error allowed over it
+SUPPLY_BAND_HZ = (1e3, 10e6)
+SUPPLY_BOUND_DB = 3.0
+# Operating-point outputs that show a biased, working amplifier, V
+OP_OUTPUTS = {"op_out_o_v": 0.5, "op_out_l_v": 0.35, "op_out_m_v": 0.5, "op_out_h_v": 0.65}
+OP_STEP_OUTPUT = 0.35
+OP_TOLERANCE_V = 5e-3
+# Frequency at which the input admittance is read as a capacitance, as a
+# multiple of the loop crossover
+CIN_AT_CROSSOVER = 1.0
+# Output resistance of the model, ohm: small against the load
+ROUT = 10.0
+TIMEOUT_S = 900
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def settle_step(text):
+    """The settle bench's step lines and its transient line."""
+    marks = re.search(r"(?ms)^\* ---- step[^\n]*\n(.*?)^\* ---- end of step\s*$", text)
+    if not marks:
+        raise BenchError("benches/settle.sp has no step marks")
+    transient = re.findall(r"(?m)^tran .*$", text)
+    if len(transient) != 1:
+        raise BenchError("benches/settle.sp needs exactly one tran line")
+    return marks.group(1), transient[0]
+
+
+def deck(template, header, includes, amplifier, step=None):
+    """A deck from a bench template: the corner's header, the netlists and
+    the amplifier's definition; for the step deck, the settle bench's step."""
+    text = template.replace(".include ../", f".include {ROOT}/")
+    title, rest = text.split("\n", 1)
+    if "* amplifier\n" not in rest:
+        raise BenchError("a model bench deck has no amplifier line")
+    rest = rest.replace("* amplifier\n", amplifier, 1)
+    if step is not None:
+        lines, transient = step
+        if "* step\n" not in rest or "* transient\n" not in rest:
+            raise BenchError("benches/model_step.sp has no step or transient line")
+        rest = rest.replace("* step\n", lines, 1).replace("* transient\n", transient + "\n", 1)
+    head = "".join(f".include {path}\n" for path in [header, *includes])
+    return f"{title}\n{head}{rest}"
+
+
+def model_card(parameters):
+    """The ls_amplifier subcircuit as the Verilog-A model with these parameters."""
+    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return (f".model ls_amplifier_fit ls_amplifier_model {values}\n"
+            ".subckt ls_amplifier VDD VSS INP INN OUT\n"
+            "Namp VDD VSS INP INN OUT ls_amplifier_fit\n"
+            ".ends ls_amplifier\n")
+
+
+def printed(log, names):
+    """{name: value} of 'name = number' lines in an ngspice log."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+        if len(found) != 1:
+            raise BenchError(f"ngspice printed {name} {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"{name} printed as {found[0]}") from None
+    return values
+
+
+def simulate(folder, name, text, data):
+    """Run one deck in folder; return its log and the data file it wrote."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    target = folder / data
+    if target.exists():
+        target.unlink()
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                         text=True, timeout=TIMEOUT_S)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"(?im)^\s*error", log):
+        raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
+    try:
+        data = read(target)
+    except DataError as error:
+        raise BenchError(f"{name}: {error}") from None
+    # kept under the run's own name, for reading after the run
+    target.replace(folder / f"{name}.txt")
+    return log, data
+
+
+def check_outputs(log, expected, view):
+    for name, value in printed(log, expected).items():
+        if abs(value - expected[name]) > OP_TOLERANCE_V:
+            raise BenchError(f"{view}: {name} is {value:.4f} V, not {expected[name]} V "
+                             "(operating point failed or amplifier mis-biased)")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header = folder, header
+        self.templates = {name: (BENCHES / f"model_{name}.sp").read_text()
+                          for name in ("ac", "dc", "step")}
+        self.step = settle_step((BENCHES / "settle.sp").read_text())
+        # blocks that the configuration does not list run as their schematics
+        present = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
+        self.netlists = [netlist] + [ROOT / "ip" / f"{block}.spice" for block in LEAVES
+                                     if block.lower() not in {name.lower() for name in present}]
+
+    def run(self, bench, view, amplifier):
+        step = self.step if bench == "step" else None
+        text = deck(self.templates[bench], self.header, self.netlists, amplifier, step)
+        return simulate(self.folder, f"{bench}_{view}", text, f"model_{bench}.txt")
+
+
+def transistor_runs(corner):
+    amplifier = f".include {ROOT}/ip/ls_amplifier.spice\n"
+    log, ac = corner.run("ac", "transistors", amplifier)
+    check_outputs(log, OP_OUTPUTS, "transistors")
+    _, dc = corner.run("dc", "transistors", amplifier)
+    log, step = corner.run("step", "transistors", amplifier)
+    check_outputs(log, {"op_out_v": OP_STEP_OUTPUT}, "transistors")
+    return ac, dc, step
+
+
+def fit(ac, dc, step, vdd):
+    """The model's parameters from the transistor runs, and the fit's own figures."""
+    frequency, aol, i_p, i_n, v_p, v_n = columns(
+        ac, "frequency", complex_names=("aol", "iinp", "iinn", "vinp", "vinn"))
+    loop = fitting.open_loop(frequency, aol, BETA)
+    ccm, cdif = fitting.input_capacitance(frequency, i_p, i_n, v_p, v_n,
+                                          CIN_AT_CROSSOVER * loop["crossover_hz"])
+    vd, out = columns(dc, "vd", "out")
+    limits = fitting.dc_transfer(vd, out, vdd, VO0)
+    time, out, stim = columns(step, "time", "out", "stim")
+    rise, fall = fitting.slew_rates(time, out, stim)
+    core = fitting.model_parameters(loop["a0"], loop["fp1_hz"], limits["vos"], limits, vdd, VO0)
+    parameters = {
+        "a0": core["a0"], "fp1": core["fp1"], "fp2": loop["fp2_hz"],
+        "sr_rise": rise, "sr_fall": fall, "vos": core["vos"], "vo0": VO0,
+        "dhi": limits["dhi"], "dlo": limits["dlo"], "shi": limits["shi"], "slo": limits["slo"],
+        "vsup": vdd, "kin": 0.0, "kout": 0.0, "rout": ROUT, "ccm": ccm, "cdif": cdif,
+    }
+    return parameters, loop
+
+
+def supply_fit(corner, parameters, measured):
+    """kin and kout from three runs of the model, which is linear in both."""
+    frequency = measured["frequency"]
+    runs = []
+    for kin, kout in [(0.0, 0.0), (1.0, 0.0), (0.0, 1.0)]:
+        trial = dict(parameters, kin=kin, kout=kout)
+        _, ac = corner.run("ac", f"model_kin{kin:g}_kout{kout:g}", model_card(trial))
+        if not np.array_equal(ac["frequency"], frequency):
+            raise BenchError("the model's AC sweep differs from the transistors'")
+        runs.append(ac["psr_m"])
+    return fitting.supply_coupling(frequency, measured["psr_m"], *runs, SUPPLY_BAND_HZ)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = Corner(folder, os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]))
+
+    ac, dc, step = transistor_runs(corner)
+    parameters, loop = fit(ac, dc, step, vdd)
+    kin, kout = supply_fit(corner, parameters, ac)
+    parameters.update(kin=kin, kout=kout)
+    card = model_card(parameters)
+    (folder / "ls_amplifier_fit.spice").write_text(card)
+
+    # the fitted model on the same sweep and the same step
+    log, model_ac = corner.run("ac", "model", card)
+    check_outputs(log, OP_OUTPUTS, "model")
+    frequency = ac["frequency"]
+    psr_error = max(fitting.band_error_db(frequency, model_ac[name], ac[name], SUPPLY_BAND_HZ)
+                    for name in ("psr_l", "psr_m", "psr_h"))
+    log, model_step = corner.run("step", "model", card)
+    check_outputs(log, {"op_out_v": OP_STEP_OUTPUT}, "model")
+    _, model_dc = corner.run("dc", "model", card)
+    own = fitting.dc_transfer(*columns(model_dc, "vd", "out"), vdd, VO0)
+    band = constant(step["band"], "band")
+    reference = fitting.edge_times(step["time"], step["out"], step["stim"], band)
+    model = fitting.edge_times(model_step["time"], model_step["out"], model_step["stim"], band)
+    worst, errors = fitting.settle_error(reference, model)
+
+    figures = [
+        ("a0_db", 20 * np.log10(parameters["a0"])),
+        ("fp1_hz", parameters["fp1"]),
+        ("fp2_mhz", parameters["fp2"] / 1e6),
+        ("gbw_mhz", parameters["a0"] * parameters["fp1"] / 1e6),
+        ("open_loop_fit_rms_db", loop["fit_rms_db"]),
+        ("sr_rise_v_per_us", parameters["sr_rise"] / 1e6),
+        ("sr_fall_v_per_us", parameters["sr_fall"] / 1e6),
+        ("vos_uv", parameters["vos"] * 1e6),
+        ("dhi_mv", parameters["dhi"] * 1e3),
+        ("dlo_mv", parameters["dlo"] * 1e3),
+        ("shi_mv", parameters["shi"] * 1e3),
+        ("slo_mv", parameters["slo"] * 1e3),
+        ("model_vos_uv", own["vos"] * 1e6),
+        ("model_dhi_mv", own["dhi"] * 1e3),
+        ("model_dlo_mv", own["dlo"] * 1e3),
+        ("ccm_pf", parameters["ccm"] * 1e12),
+        ("cdif_pf", parameters["cdif"] * 1e12),
+        ("kin", kin),
+        ("kout", kout),
+        ("supply_error_db", psr_error),
+        ("supply_bound_db", SUPPLY_BOUND_DB),
+    ]
+    for (name, t_ref), (_, t_model) in zip(reference, model):
+        figures.append((name.replace("settle_", "transistor_"), t_ref * 1e6))
+        figures.append((name.replace("settle_", "model_"), t_model * 1e6))
+    figures += [(f"error_{name[len('settle_'):-len('_us')]}_pct", value) for name, value in errors]
+    figures.append(("settle_error_pct", worst))
+    print("\n".join(format_figures(figures)))
+    if psr_error > SUPPLY_BOUND_DB:
+        raise BenchError(f"the model's supply coupling is {psr_error:.2f} dB off the transistors' "
+                         f"in {SUPPLY_BAND_HZ[0]:g} to {SUPPLY_BAND_HZ[1]:g} Hz, "
+                         f"beyond {SUPPLY_BOUND_DB} dB")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, FitError, DataError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

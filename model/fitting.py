@@ -1,0 +1,338 @@
+# ----------------------------------------------------------------------------
+# fitting.py    parameters of the Verilog-A amplifier model from transistor runs
+# ----------------------------------------------------------------------------
+# Each function takes arrays that a bench wrote and returns fitted values, or
+# raises FitError when the data are missing, garbled or out of the shape the
+# model can take. model/fit.py runs the benches and prints the results.
+
+import math
+
+import numpy as np
+
+from measure.settle import segments, settle
+
+
+class FitError(ValueError):
+    pass
+
+
+# Largest phase of the open-loop gain at the first point of the sweep, deg
+LOW_PHASE_DEG = 5.0
+# Fit band of the open-loop gain, as a multiple of the loop crossover
+FIT_BAND_ABOVE_CROSSOVER = 3.0
+# Largest RMS error of the two-pole fit over its band, dB (magnitude and
+# phase counted alike, one neper of either being 8.7 dB)
+OPEN_LOOP_FIT_MAX_DB = 0.5
+# Window of the sliding slope that reads a slew rate, s. It is longer than
+# the 10 ns input edge, whose feedthrough lifts shorter windows.
+SLEW_WINDOW_S = 50e-9
+# Edges whose step is at least this share of the largest are slewing edges
+SLEW_EDGE_SHARE = 0.9
+
+
+def _positive_rising(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 3:
+        raise FitError("frequency needs three points or more")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise FitError("frequency must be finite, positive and rising")
+    return frequency
+
+
+def _finite(name, values):
+    values = np.asarray(values)
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{name} holds NaN or inf")
+    return values
+
+
+def _log_crossing(frequency, values, level):
+    """First frequency at which values falls through level, interpolated in log-log."""
+    below = np.nonzero(values < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise FitError(f"the sweep does not fall through {level:.4g}")
+    k = below[0]
+    x0, x1 = math.log(frequency[k - 1]), math.log(frequency[k])
+    y0, y1 = math.log(values[k - 1]), math.log(values[k])
+    return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
+
+
+# ----------------------------------------------------------------------------
+# Open-loop gain: a0 and two poles
+# ----------------------------------------------------------------------------
+
+def two_pole(frequency, a0, fp1, fp2):
+    s = 1j * np.asarray(frequency, dtype=float)
+    return a0 / ((1 + s / fp1) * (1 + s / fp2))
+
+
+def open_loop(frequency, gain, beta):
+    """Return {a0, fp1_hz, fp2_hz, crossover_hz, fit_rms_db} of a two-pole fit.
+
+    a0 is the gain at the first point, which must lie below the dominant
+    pole. fp1 and fp2 are fitted in log-complex least squares over the band
+    from the first point to FIT_BAND_ABOVE_CROSSOVER times the crossover of
+    beta times the gain, where the loop's phase margin is made.
+    """
+    frequency = _positive_rising(frequency)
+    gain = _finite("open-loop gain", np.asarray(gain, dtype=complex))
+    if gain.shape != frequency.shape:
+        raise FitError("open-loop gain and frequency differ in length")
+    if not 0 < beta <= 1:
+        raise FitError(f"feedback factor {beta} is not in (0, 1]")
+    start_phase = math.degrees(np.angle(gain[0]))
+    if abs(start_phase) > LOW_PHASE_DEG:
+        raise FitError(f"open-loop phase at {frequency[0]:.3g} Hz is {start_phase:.1f} deg, "
+                       "not near 0 (sign, or sweep starts above the first pole)")
+    a0 = abs(gain[0])
+    if beta * a0 <= 10:
+        raise FitError(f"open-loop gain {a0:.3g} leaves no loop gain")
+
+    magnitude = np.abs(gain)
+    crossover = _log_crossing(frequency, beta * magnitude, 1.0)
+    fp1 = _log_crossing(frequency, magnitude, a0 / math.sqrt(2))
+    lag = -math.degrees(np.angle(np.interp(crossover, frequency, gain.real)
+                                 + 1j * np.interp(crossover, frequency, gain.imag)))
+    lag -= math.degrees(math.atan(crossover / fp1))
+    fp2 = crossover / math.tan(math.radians(min(max(lag, 0.5), 80.0)))
+
+    band = frequency <= FIT_BAND_ABOVE_CROSSOVER * crossover
+    f_fit, g_fit = frequency[band], gain[band]
+
+    def residual(p):
+        error = np.log(two_pole(f_fit, a0, math.exp(p[0]), math.exp(p[1])) / g_fit)
+        return np.concatenate([error.real, error.imag])
+
+    p = np.array([math.log(fp1), math.log(fp2)])
+    for _ in range(50):
+        r = residual(p)
+        jacobian = np.empty((len(r), 2))
+        for i in range(2):
+            dp = np.zeros(2)
+            dp[i] = 1e-6
+            jacobian[:, i] = (residual(p + dp) - r) / 1e-6
+        step = np.linalg.lstsq(jacobian, -r, rcond=None)[0]
+        p = p + np.clip(step, -1, 1)
+        if np.max(np.abs(step)) < 1e-9:
+            break
+    fp1, fp2 = math.exp(p[0]), math.exp(p[1])
+    rms_db = 20 / math.log(10) * math.sqrt(np.mean(residual(p) ** 2))
+    if rms_db > OPEN_LOOP_FIT_MAX_DB:
+        raise FitError(f"two-pole fit is {rms_db:.2f} dB RMS off its band, more than "
+                       f"{OPEN_LOOP_FIT_MAX_DB} dB")
+    if fp2 <= fp1:
+        raise FitError("the fitted second pole lies below the first")
+    return {"a0": a0, "fp1_hz": fp1, "fp2_hz": fp2, "crossover_hz": crossover, "fit_rms_db": rms_db}
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------------
+
+def input_capacitance(frequency, i_p, i_n, v_p, v_n, at_hz):
+    """Return (ccm, cdif) in F: the capacitance of each input to VSS and the
+    capacitance between the inputs, from the input currents and voltages at
+    at_hz. For that pair of capacitors
+        i_p + i_n = s ccm (v_p + v_n)
+        i_n - i_p = s (ccm + 2 cdif) (v_n - v_p)
+    The pair's gate-source capacitance couples the inputs through the tail,
+    so cdif carries what one input's move does to the other.
+    """
+    frequency = _positive_rising(frequency)
+    arrays = [_finite(name, np.asarray(values, dtype=complex)) for name, values in
+              [("iinp", i_p), ("iinn", i_n), ("vinp", v_p), ("vinn", v_n)]]
+    if any(array.shape != frequency.shape for array in arrays):
+        raise FitError("the input sweeps differ in length")
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise FitError(f"{at_hz:.3g} Hz is outside the sweep")
+    i_p, i_n, v_p, v_n = [np.interp(at_hz, frequency, array.real) + 1j * np.interp(at_hz, frequency, array.imag)
+                          for array in arrays]
+    omega = 2 * math.pi * at_hz
+    if abs(v_p + v_n) == 0 or abs(v_n - v_p) == 0:
+        raise FitError("the input voltages leave a capacitance undetermined")
+    ccm = ((i_p + i_n) / (v_p + v_n)).imag / omega
+    cdiff = ((i_n - i_p) / (v_n - v_p)).imag / omega
+    if ccm <= 0 or cdiff <= 0:
+        raise FitError("the input admittance is not capacitive")
+    return ccm, (cdiff - ccm) / 2
+
+
+# ----------------------------------------------------------------------------
+# Slew rates from the step
+# ----------------------------------------------------------------------------
+
+def slew_rates(time, out, stim, window=SLEW_WINDOW_S):
+    """Return (rise, fall) in V/s: the steepest output slope over window,
+    averaged over the rising and over the falling slewing edges."""
+    time = _finite("time", np.asarray(time, dtype=float))
+    out = _finite("out", np.asarray(out, dtype=float))
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not rise")
+    try:
+        edges = segments(stim)
+    except ValueError as error:
+        raise FitError(str(error)) from None
+    largest = max(abs(step[0]) for _, _, step in edges)
+    rising, falling = [], []
+    for first, last, step in edges:
+        if abs(step[0]) < SLEW_EDGE_SHARE * largest:
+            continue
+        grid = np.arange(time[first], time[last], window / 50)
+        if len(grid) < 51:
+            raise FitError("an edge's segment is shorter than the slope window")
+        trace = np.interp(grid, time, out)
+        slope = (trace[50:] - trace[:-50]) / (grid[50:] - grid[:-50])
+        if step[0] > 0:
+            rising.append(slope.max())
+        else:
+            falling.append(-slope.min())
+    if not rising or not falling:
+        raise FitError("the step needs a rising and a falling slewing edge")
+    rise, fall = float(np.mean(rising)), float(np.mean(falling))
+    if rise <= 0 or fall <= 0:
+        raise FitError("the output does not follow the step's sign")
+    return rise, fall
+
+
+# ----------------------------------------------------------------------------
+# Offset and output limits from the open-loop DC sweep
+# ----------------------------------------------------------------------------
+
+def limit_slope(y, yhi, ylo, shi, slo):
+    """Linv'(y) of the model's soft limit (y relative to vo0)."""
+    ehi, elo = math.exp((y - yhi) / shi), math.exp((ylo - y) / slo)
+    if ehi >= 1 or elo >= 1:
+        raise FitError("the fit's output level lies outside the output limits")
+    return 1 / (1 - ehi) + 1 / (1 - elo) - 1
+
+
+def limit_inverse(y, yhi, ylo, shi, slo):
+    """Linv(y) of the model and its slope, inside the limits (y relative to vo0)."""
+    ehi, elo = math.exp((y - yhi) / shi), math.exp((ylo - y) / slo)
+    if ehi >= 1 or elo >= 1:
+        raise FitError("the fit's output level lies outside the output limits")
+    value = y - shi * math.log(1 - ehi) + slo * math.log(1 - elo)
+    return value, limit_slope(y, yhi, ylo, shi, slo)
+
+
+def dc_transfer(vd, out, vdd, vo0):
+    """Return {vos, dhi, dlo, shi, slo} from OUT against INP - INN.
+
+    vos is minus the input at which OUT crosses vo0. The limits are how far
+    the output's ends lie from the rails. Each knee width is the distance
+    from its limit to the point where the slope has fallen to half its value
+    at vo0, over ln 2, as in a soft limit L with one knee.
+    """
+    vd = _finite("vd", np.asarray(vd, dtype=float))
+    out = _finite("out", np.asarray(out, dtype=float))
+    if vd.shape != out.shape or len(vd) < 5:
+        raise FitError("the DC sweep needs five points or more, of equal length")
+    if np.any(np.diff(vd) <= 0):
+        raise FitError("the DC sweep does not rise")
+    if np.any(np.diff(out) < -1e-6 * np.ptp(out)):
+        raise FitError("OUT falls as INP - INN rises (inputs swapped)")
+    if not out[0] < vo0 < out[-1]:
+        raise FitError(f"OUT does not cross {vo0} V in the sweep")
+    slope = np.gradient(out, vd)
+    middle = int(np.argmin(np.abs(out - vo0)))
+    vos = -float(np.interp(vo0, out, vd))
+    top, bottom = float(out.max()), float(out.min())
+    half = slope[middle] / 2
+    if slope[-1] > half or slope[0] > half:
+        raise FitError("the sweep ends before the output limits")
+    upper = middle + int(np.argmax(slope[middle:] < half))
+    lower = middle - int(np.argmax(slope[middle::-1] < half))
+    shi = (top - out[upper]) / math.log(2)
+    slo = (out[lower] - bottom) / math.log(2)
+    if shi <= 0 or slo <= 0:
+        raise FitError("an output limit has no knee")
+    return {"vos": vos, "dhi": vdd - top, "dlo": bottom, "shi": shi, "slo": slo}
+
+
+def model_parameters(gain, fp1, vos, limits, vdd, vo0):
+    """a0, fp1 and vos of the model from the gain, dominant pole and offset
+    measured at the output level vo0: the soft limit L divides the gain and
+    multiplies the pole by Linv'(0) there, and shifts the input at which the
+    output crosses vo0 by Linv(0) / a0."""
+    value, slope = limit_inverse(0.0, vdd - limits["dhi"] - vo0, limits["dlo"] - vo0,
+                                 limits["shi"], limits["slo"])
+    a0 = gain * slope
+    return {"a0": a0, "fp1": fp1 / slope, "vos": vos + value / a0}
+
+
+# ----------------------------------------------------------------------------
+# Supply coupling
+# ----------------------------------------------------------------------------
+
+def supply_coupling(frequency, measured, base, per_kin, per_kout, band):
+    """Return (kin, kout) that bring the model's VDD-to-OUT transfer closest
+    to the measured one over band, in relative (log) terms.
+
+    The model is linear in kin and kout, so its transfer is
+    base + kin (per_kin - base) + kout (per_kout - base), from three runs of
+    the model with (kin, kout) at (0, 0), (1, 0) and (0, 1).
+    """
+    frequency = _positive_rising(frequency)
+    arrays = [_finite(name, np.asarray(values, dtype=complex)) for name, values in
+              [("measured", measured), ("base", base), ("per_kin", per_kin), ("per_kout", per_kout)]]
+    if any(array.shape != frequency.shape for array in arrays):
+        raise FitError("the supply-coupling sweeps differ in length")
+    measured, base, per_kin, per_kout = arrays
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 3 or frequency[0] > band[0] or frequency[-1] < band[1]:
+        raise FitError("the sweep does not cover the supply-coupling band")
+    if np.any(np.abs(measured[inside]) == 0):
+        raise FitError("the measured supply coupling is zero in the band")
+    weight = 1 / np.abs(measured[inside])
+    matrix = np.column_stack([(per_kin - base)[inside], (per_kout - base)[inside]]) * weight[:, None]
+    target = (measured - base)[inside] * weight
+    stacked = np.vstack([matrix.real, matrix.imag])
+    solution = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
+    return float(solution[0]), float(solution[1])
+
+
+def band_error_db(frequency, model, measured, band):
+    """Largest |20 log10(|model| / |measured|)| over band, dB."""
+    frequency = _positive_rising(frequency)
+    model = _finite("model", np.asarray(model, dtype=complex))
+    measured = _finite("measured", np.asarray(measured, dtype=complex))
+    if model.shape != frequency.shape or measured.shape != frequency.shape:
+        raise FitError("the compared sweeps differ in length")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 3 or frequency[0] > band[0] or frequency[-1] < band[1]:
+        raise FitError("the sweep does not cover the compared band")
+    if np.any(np.abs(model[inside]) == 0) or np.any(np.abs(measured[inside]) == 0):
+        raise FitError("a compared sweep is zero in the band")
+    return float(np.max(np.abs(20 * np.log10(np.abs(model[inside]) / np.abs(measured[inside])))))
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def edge_times(time, out, stim, band):
+    """[(name, seconds)] of every edge of the step, from measure.settle."""
+    try:
+        figures = settle(np.asarray(time, dtype=float), np.asarray(out, dtype=float),
+                         np.asarray(stim, dtype=float), band)
+    except ValueError as error:
+        raise FitError(str(error)) from None
+    notes = [value for name, value in figures if name == "settle_note"]
+    if notes:
+        raise FitError("edge " + "; ".join(notes))
+    return [(name, value * 1e-6) for name, value in figures
+            if name.startswith("settle_") and name != "settle_us"]
+
+
+def settle_error(transistors, model):
+    """Return (worst percent, [(edge, percent)]) of |model - transistors| / transistors."""
+    if not transistors or len(transistors) != len(model):
+        raise FitError("the two step responses have different edges")
+    errors = []
+    for (name, t_ref), (other, t_model) in zip(transistors, model):
+        if name != other:
+            raise FitError(f"edge {name} of the transistors meets {other} of the model")
+        if t_ref <= 0:
+            raise FitError(f"edge {name} of the transistors settles in {t_ref} s")
+        errors.append((name, 100 * abs(t_model - t_ref) / t_ref))
+    return max(value for _, value in errors), errors

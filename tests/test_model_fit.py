@@ -1,0 +1,295 @@
+# ----------------------------------------------------------------------------
+# test_model_fit.py    fit code of the amplifier model on known responses
+# ----------------------------------------------------------------------------
+# Synthetic responses of known gain, poles, slew rates, offset, limits and
+# supply coupling, which the fit must recover within the stated tolerance:
+# tight enough that a factor of 2 or a swapped sign fails. The settle
+# error's worst pick is tried with the larger error first and last, and
+# missing or garbled inputs must raise.
+
+import math
+import re
+import textwrap
+
+import numpy as np
+import pytest
+
+from model import fit, fitting
+from model.fitting import FitError
+
+# Tolerance of a recovered parameter, relative
+TOLERANCE = 0.02
+
+FREQUENCY = np.logspace(0, 9, 181)
+A0, FP1, FP2, BETA = 1.0e4, 200.0, 28e6, 2 / 3
+
+
+def close(value, expected, tolerance=TOLERANCE):
+    return abs(value - expected) <= tolerance * abs(expected)
+
+
+# ----------------------------------------------------------------------------
+# Open loop
+# ----------------------------------------------------------------------------
+
+def test_open_loop_recovers_gain_and_poles():
+    found = fitting.open_loop(FREQUENCY, fitting.two_pole(FREQUENCY, A0, FP1, FP2), BETA)
+    assert close(found["a0"], A0)
+    assert close(found["fp1_hz"], FP1)
+    assert close(found["fp2_hz"], FP2)
+    # a factor of 2 on either pole lies outside the tolerance
+    assert not close(found["fp2_hz"], 2 * FP2) and not close(found["fp1_hz"], FP1 / 2)
+
+
+def test_open_loop_rejects_swapped_sign():
+    with pytest.raises(FitError, match="phase"):
+        fitting.open_loop(FREQUENCY, -fitting.two_pole(FREQUENCY, A0, FP1, FP2), BETA)
+
+
+def test_open_loop_rejects_a_response_two_poles_cannot_fit():
+    gain = fitting.two_pole(FREQUENCY, A0, FP1, FP2) / (1 + 1j * FREQUENCY / 1.5e6) ** 2
+    with pytest.raises(FitError, match="RMS"):
+        fitting.open_loop(FREQUENCY, gain, BETA)
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    (FREQUENCY[:2], fitting.two_pole(FREQUENCY[:2], A0, FP1, FP2)),
+    (FREQUENCY[::-1], fitting.two_pole(FREQUENCY[::-1], A0, FP1, FP2)),
+    (FREQUENCY, np.where(FREQUENCY > 1e5, np.nan, fitting.two_pole(FREQUENCY, A0, FP1, FP2))),
+    (FREQUENCY, fitting.two_pole(FREQUENCY, A0, FP1, FP2)[:-1]),
+])
+def test_open_loop_rejects_garbled_sweeps(frequency, gain):
+    with pytest.raises(FitError):
+        fitting.open_loop(frequency, gain, BETA)
+
+
+def test_input_capacitance_splits_common_and_differential():
+    s = 2j * math.pi * FREQUENCY
+    ccm, cdif = 0.1e-12, 0.15e-12
+    v_p, v_n = 0.05 * np.ones_like(s), np.ones_like(s)
+    i_p = s * ccm * v_p + s * cdif * (v_p - v_n)
+    i_n = s * ccm * v_n + s * cdif * (v_n - v_p)
+    found = fitting.input_capacitance(FREQUENCY, i_p, i_n, v_p, v_n, 1e6)
+    assert close(found[0], ccm) and close(found[1], cdif)
+    # the two inputs' currents swapped read as a negative capacitance
+    with pytest.raises(FitError, match="capacitive"):
+        fitting.input_capacitance(FREQUENCY, i_n, i_p, v_p, v_n, 1e6)
+
+
+def test_input_capacitance_rejects_inductive_or_outside_reads():
+    s = 2j * math.pi * FREQUENCY
+    v_p, v_n = 0.05 * np.ones_like(s), np.ones_like(s)
+    with pytest.raises(FitError, match="capacitive"):
+        fitting.input_capacitance(FREQUENCY, -s * 1e-13 * v_p, -s * 1e-13 * v_n, v_p, v_n, 1e6)
+    with pytest.raises(FitError, match="outside"):
+        fitting.input_capacitance(FREQUENCY, s * 1e-13 * v_p, s * 1e-13 * v_n, v_p, v_n, 1e10)
+    with pytest.raises(FitError, match="length"):
+        fitting.input_capacitance(FREQUENCY, s[:-1], s, v_p, v_n, 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Slew rates
+# ----------------------------------------------------------------------------
+
+def slewing_step(rise, fall, tau=50e-9):
+    """Output that slews at rise and fall towards each new level, then
+    settles with tau, after a stimulus of steps 0.5 V up, down, 0.1 V up."""
+    time = np.arange(0, 9e-6, 1e-9)
+    stim = np.full_like(time, 0.5)
+    stim[time >= 0.5e-6] = 1.0
+    stim[time >= 3.5e-6] = 0.5
+    stim[time >= 6.5e-6] = 0.6
+    out = np.empty_like(time)
+    out[0] = 0.35
+    dt = time[1] - time[0]
+    for k in range(1, len(time)):
+        target = (stim[k] - 0.5) / 2 + 0.35
+        rate = (target - out[k - 1]) / tau
+        out[k] = out[k - 1] + dt * np.clip(rate, -fall, rise)
+    return time, out, stim
+
+
+def test_slew_rates_recovered_in_each_direction():
+    time, out, stim = slewing_step(1.0e6, 0.7e6)
+    rise, fall = fitting.slew_rates(time, out, stim)
+    assert close(rise, 1.0e6) and close(fall, 0.7e6)
+    # swapped directions are told apart
+    assert not close(rise, 0.7e6)
+
+
+def test_slew_rates_reject_an_inverted_output():
+    time, out, stim = slewing_step(1.0e6, 1.0e6)
+    with pytest.raises(FitError, match="sign"):
+        fitting.slew_rates(time, 0.7 - out, stim)
+
+
+def test_slew_rates_need_both_directions():
+    time, out, stim = slewing_step(1.0e6, 1.0e6)
+    keep = time < 3e-6
+    with pytest.raises(FitError):
+        fitting.slew_rates(time[keep], out[keep], stim[keep])
+
+
+# ----------------------------------------------------------------------------
+# Offset and limits
+# ----------------------------------------------------------------------------
+
+def model_transfer(u, yhi, ylo, shi, slo):
+    """y with Linv(y) = u, found by bisection inside the limits."""
+    low, high = np.full_like(u, ylo), np.full_like(u, yhi)
+    for _ in range(200):
+        middle = (low + high) / 2
+        with np.errstate(divide="ignore"):
+            value = middle - shi * np.log1p(-np.exp((middle - yhi) / shi)) \
+                + slo * np.log1p(-np.exp((ylo - middle) / slo))
+        low = np.where(value < u, middle, low)
+        high = np.where(value < u, high, middle)
+    return (low + high) / 2
+
+
+def test_dc_transfer_recovers_offset_and_limits():
+    vdd, vo0, dhi, dlo, shi, slo, gain, vos = 1.2, 0.5, 0.03, 0.02, 0.04, 0.06, 1e4, -30e-6
+    vd = np.arange(-3e-3, 3e-3 + 1e-7, 1e-6)
+    limits = {"dhi": dhi, "dlo": dlo, "shi": shi, "slo": slo}
+    core = fitting.model_parameters(gain, 100.0, vos, limits, vdd, vo0)
+    out = vo0 + model_transfer(core["a0"] * (vd + core["vos"]), vdd - dhi - vo0, dlo - vo0, shi, slo)
+    found = fitting.dc_transfer(vd, out, vdd, vo0)
+    assert abs(found["vos"] - vos) < 1e-6
+    assert abs(found["dhi"] - dhi) < 1e-3 and abs(found["dlo"] - dlo) < 1e-3
+    assert close(found["shi"], shi) and close(found["slo"], slo)
+    # the model's gain at vo0 is the measured one
+    middle = np.argmin(np.abs(out - vo0))
+    assert close(np.gradient(out, vd)[middle], gain, 0.05)
+
+
+def test_model_parameters_keep_gain_bandwidth():
+    limits = {"dhi": 0.02, "dlo": 0.0, "shi": 0.15, "slo": 0.3}
+    core = fitting.model_parameters(1e4, 200.0, 0.0, limits, 1.2, 0.5)
+    assert core["a0"] > 1e4 and math.isclose(core["a0"] * core["fp1"], 1e4 * 200.0)
+    with pytest.raises(FitError, match="outside"):
+        fitting.model_parameters(1e4, 200.0, 0.0, limits, 1.2, 1.19)
+
+
+def test_dc_transfer_rejects_swapped_inputs_and_short_sweeps():
+    vd = np.arange(-3e-3, 3e-3 + 1e-7, 1e-6)
+    out = 0.5 + model_transfer(1e4 * vd, 0.68, -0.5, 0.05, 0.05)
+    with pytest.raises(FitError, match="swapped"):
+        fitting.dc_transfer(vd, out[::-1], 1.2, 0.5)
+    narrow = np.abs(vd) < 2e-5
+    with pytest.raises(FitError, match="limits"):
+        fitting.dc_transfer(vd[narrow], out[narrow], 1.2, 0.5)
+    with pytest.raises(FitError):
+        fitting.dc_transfer(vd, np.where(vd > 0, np.nan, out), 1.2, 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Supply coupling
+# ----------------------------------------------------------------------------
+
+def test_supply_coupling_recovers_both_terms():
+    s = 1j * FREQUENCY
+    gain = A0 / ((1 + s / FP1) * (1 + s / FP2))
+    base = 0.01 / (1 + BETA * gain)
+    per_kin = base + gain / (1 + BETA * gain)
+    per_kout = base + 1 / (1 + BETA * gain)
+    measured = base + (-9e-5) * (per_kin - base) + 0.52 * (per_kout - base)
+    kin, kout = fitting.supply_coupling(FREQUENCY, measured, base, per_kin, per_kout, (1e3, 1e7))
+    assert close(kin, -9e-5) and close(kout, 0.52)
+    assert fitting.band_error_db(FREQUENCY, measured, measured, (1e3, 1e7)) == 0
+    assert math.isclose(fitting.band_error_db(FREQUENCY, 2 * measured, measured, (1e3, 1e7)),
+                        20 * math.log10(2))
+
+
+def test_supply_coupling_needs_the_whole_band():
+    ones = np.ones_like(FREQUENCY, dtype=complex)
+    with pytest.raises(FitError, match="band"):
+        fitting.supply_coupling(FREQUENCY, ones, ones, 2 * ones, 3 * ones, (1e3, 1e10))
+    with pytest.raises(FitError, match="band"):
+        fitting.band_error_db(FREQUENCY, ones, ones, (0.1, 1e7))
+    with pytest.raises(FitError, match="length"):
+        fitting.band_error_db(FREQUENCY, ones[:-1], ones, (1e3, 1e7))
+
+
+# ----------------------------------------------------------------------------
+# Settle error
+# ----------------------------------------------------------------------------
+
+def test_settle_error_picks_the_worst_edge_in_either_order():
+    reference = [("settle_1_rise_us", 1.0e-6), ("settle_2_fall_us", 1.0e-6)]
+    larger_first = [("settle_1_rise_us", 1.3e-6), ("settle_2_fall_us", 1.1e-6)]
+    larger_last = [("settle_1_rise_us", 1.1e-6), ("settle_2_fall_us", 0.7e-6)]
+    assert math.isclose(fitting.settle_error(reference, larger_first)[0], 30.0)
+    assert math.isclose(fitting.settle_error(reference, larger_last)[0], 30.0)
+
+
+def test_settle_error_rejects_unmatched_edges():
+    reference = [("settle_1_rise_us", 1.0e-6), ("settle_2_fall_us", 1.0e-6)]
+    with pytest.raises(FitError):
+        fitting.settle_error(reference, reference[:1])
+    with pytest.raises(FitError):
+        fitting.settle_error(reference, [("settle_1_rise_us", 1e-6), ("settle_2_rise_us", 1e-6)])
+    with pytest.raises(FitError):
+        fitting.settle_error([], [])
+
+
+def test_edge_times_of_a_synthetic_step():
+    time, out, stim = slewing_step(1.0e6, 1.0e6)
+    edges = fitting.edge_times(time, out, stim, 1e-3)
+    assert [name for name, _ in edges] == ["settle_1_rise_us", "settle_2_fall_us", "settle_3_rise_us"]
+    # 0.25 V at 1 V/us, then ln(25 mV / 1 mV) tau of the exponential tail
+    expected = 0.225e-6 + 50e-9 * math.log(25)
+    assert abs(edges[0][1] - expected) < 0.05 * expected
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+SETTLE = textwrap.dedent("""\
+    * settle
+    .include ../ip/lantern_sense.spice
+    * ---- step: marks
+    Vsp sp 0 pwl(0 0.5 1u 1.0)
+    Xdut VDD 0 SENSE_P SENSE_N VREF OUT lantern_sense
+    * ---- end of step
+    .control
+    tran 2n 15.5u
+    .endc
+    """)
+
+
+def test_settle_step_takes_the_marked_lines_and_the_transient():
+    lines, transient = fit.settle_step(SETTLE)
+    assert lines.splitlines() == ["Vsp sp 0 pwl(0 0.5 1u 1.0)",
+                                  "Xdut VDD 0 SENSE_P SENSE_N VREF OUT lantern_sense"]
+    assert transient == "tran 2n 15.5u"
+    with pytest.raises(fit.BenchError, match="marks"):
+        fit.settle_step(SETTLE.replace("* ---- end of step\n", ""))
+    with pytest.raises(fit.BenchError, match="tran"):
+        fit.settle_step(SETTLE.replace("tran 2n 15.5u\n", ""))
+
+
+def test_the_settle_bench_carries_its_step_marks():
+    lines, transient = fit.settle_step((fit.BENCHES / "settle.sp").read_text())
+    assert "Vsp sp 0 pwl(" in lines and "lantern_sense" in lines
+    assert transient.startswith("tran ")
+
+
+def test_model_step_sets_the_settling_conditions_of_the_limits():
+    import tomllib
+    limits = tomllib.loads((fit.ROOT / "signoff" / "lantern_sense.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == "settling")
+    deck = (fit.BENCHES / "model_step.sp").read_text()
+    values = dict(re.findall(r"(?m)^\.param (\w+)\s*=\s*(\S+)", deck))
+    assert float(values["out_step"]) == row["at"]["out_step"]
+    assert float(values["settle_band"]) == row["at"]["settle_band"]
+
+
+def test_printed_fails_on_missing_or_garbled_figures():
+    assert fit.printed("op_out_v = 0.35\n", ["op_out_v"]) == {"op_out_v": 0.35}
+    with pytest.raises(fit.BenchError):
+        fit.printed("", ["op_out_v"])
+    with pytest.raises(fit.BenchError):
+        fit.printed("op_out_v = nan(ind)x\n", ["op_out_v"])
+    with pytest.raises(fit.BenchError):
+        fit.printed("op_out_v = 0.35\nop_out_v = 0.36\n", ["op_out_v"])
