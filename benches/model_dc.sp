@@ -1,4 +1,4 @@
-* model_dc.sp    open-loop DC transfer of the amplifier, for offset and swing
+* model_dc.sp    open-loop DC transfer for offset and swing
 * ----------------------------------------------------------------------------
 * model/fit.py puts the amplifier where the amplifier line stands. INN sits
 * at the input common mode of SENSE_P = 0.8 V, (0.8 + 2 vref) / 3, and INP

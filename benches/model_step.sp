@@ -1,4 +1,4 @@
-* model_step.sp    the step of the settle bench, for the transistors and the model
+* model_step.sp    settle step for the transistors and the model
 * ----------------------------------------------------------------------------
 * model/fit.py puts the amplifier where the amplifier line stands (the
 * transistors of ip/ls_amplifier.spice, or the fitted Verilog-A model) and

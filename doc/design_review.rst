@@ -162,7 +162,13 @@ against the benches as built.
      - The model's supply coupling is to be fitted to a VDD-to-OUT sweep
        of the transistors from 1 kHz to 10 MHz at each corner, and the model
        bench is to fail beyond a stated error over that band.
-     - not built yet (signoff/pending, row model).
+     - model bench (model/fit.py): kin and kout are fitted to the VDD-to-OUT
+       sweep of the transistors at SENSE_P = 0.8 V, and the model's own
+       sweep is compared with the transistors' at SENSE_P = 0.5, 0.8 and
+       1.1 V over 1 kHz to 10 MHz. The bench prints supply_error_db and
+       exits non-zero beyond 3 dB, which fails model_settling at that
+       corner. tests/test_model_fit.py recovers both terms from a known
+       response.
 
 3 Cases from the review of the first circuit
 ============================================

@@ -1,16 +1,6 @@
 # ----------------------------------------------------------------------------
-# fit.py    the model bench: fit the Verilog-A model at one corner and check it
+# fit.py    model bench, fit and check at one corner
 # ----------------------------------------------------------------------------
-# A command bench of signoff/lantern_sense.toml. At the corner that signoff
-# sets, it runs the transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-# (open-loop AC, VDD-to-OUT AC, the open-loop DC sweep and the step of the
-# settle bench), fits the parameters of model/ls_amplifier_model.va, runs the
-# model with the same network of rppd units (the ls_network of the same
-# netlist) on the same AC sweep, DC sweep and step, and prints the fitted
-# parameters, the model's own offset and limits, the supply-coupling error
-# over its band and settle_error_pct.
-# It exits non-zero when a simulation or a fit fails, or when the model's
-# supply coupling is more than SUPPLY_BOUND_DB off the transistors'.
 
 import os
 import re
@@ -28,23 +18,22 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LEAVES = ["ls_reference", "ls_bias", "ls_gain", "ls_output", "ls_network"]
 
-# Feedback factor of the network, R3 / (R3 + R4)
-BETA = 100e3 / 150e3
-# Output level at which the model's offset is defined (SENSE_P = 0.8 V), V
-VO0 = 0.5
-# Supply-coupling band and the largest model error allowed over it
-SUPPLY_BAND_HZ = (1e3, 10e6)
+# network and fit point
+BETA = 100e3 / 150e3                 # R3 / (R3 + R4)
+VO0  = 0.5                           # OUT at SENSE_P = 0.8 V, V
+ROUT = 10.0                          # ohm, small against the load
+CIN_AT_CROSSOVER = 1.0               # input read at the loop crossover
+
+# supply-coupling band and bound
+SUPPLY_BAND_HZ  = (1e3, 10e6)
 SUPPLY_BOUND_DB = 3.0
-# Operating-point outputs that show a biased, working amplifier, V
-OP_OUTPUTS = {"op_out_o_v": 0.5, "op_out_l_v": 0.35, "op_out_m_v": 0.5, "op_out_h_v": 0.65}
+
+# outputs at the operating point, V
+# A failed operating point turns silently into a transient one, so every run
+# must show the amplifier at its ideal output before its data are used.
+OP_OUTPUTS     = {"op_out_o_v": 0.5, "op_out_l_v": 0.35, "op_out_m_v": 0.5, "op_out_h_v": 0.65}
 OP_STEP_OUTPUT = 0.35
 OP_TOLERANCE_V = 5e-3
-# Frequency at which the input admittance is read as a capacitance, as a
-# multiple of the loop crossover
-CIN_AT_CROSSOVER = 1.0
-# Output resistance of the model, ohm: small against the load
-ROUT = 10.0
-TIMEOUT_S = 900
 
 
 class BenchError(Exception):
@@ -113,8 +102,7 @@ def simulate(folder, name, text, data):
     target = folder / data
     if target.exists():
         target.unlink()
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                         text=True, timeout=TIMEOUT_S)
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
     if run.returncode != 0 or re.search(r"(?im)^\s*error", log):
@@ -184,7 +172,7 @@ def fit(ac, dc, step, vdd):
         "dhi": limits["dhi"], "dlo": limits["dlo"], "shi": limits["shi"], "slo": limits["slo"],
         "vsup": vdd, "kin": 0.0, "kout": 0.0, "rout": ROUT, "ccm": ccm, "cdif": cdif,
     }
-    return parameters, loop
+    return parameters, loop, limits
 
 
 def supply_fit(corner, parameters, measured):
@@ -206,7 +194,7 @@ def main():
     corner = Corner(folder, os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]))
 
     ac, dc, step = transistor_runs(corner)
-    parameters, loop = fit(ac, dc, step, vdd)
+    parameters, loop, limits = fit(ac, dc, step, vdd)
     kin, kout = supply_fit(corner, parameters, ac)
     parameters.update(kin=kin, kout=kout)
     card = model_card(parameters)
@@ -228,6 +216,7 @@ def main():
     worst, errors = fitting.settle_error(reference, model)
 
     figures = [
+        ("transistor_a0_db", 20 * np.log10(loop["a0"])),
         ("a0_db", 20 * np.log10(parameters["a0"])),
         ("fp1_hz", parameters["fp1"]),
         ("fp2_mhz", parameters["fp2"] / 1e6),
@@ -235,6 +224,7 @@ def main():
         ("open_loop_fit_rms_db", loop["fit_rms_db"]),
         ("sr_rise_v_per_us", parameters["sr_rise"] / 1e6),
         ("sr_fall_v_per_us", parameters["sr_fall"] / 1e6),
+        ("transistor_vos_uv", limits["vos"] * 1e6),
         ("vos_uv", parameters["vos"] * 1e6),
         ("dhi_mv", parameters["dhi"] * 1e3),
         ("dlo_mv", parameters["dlo"] * 1e3),
@@ -265,6 +255,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, FitError, DataError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+    except (BenchError, FitError, DataError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # fitting.py    parameters of the Verilog-A amplifier model from transistor runs
 # ----------------------------------------------------------------------------
-# Each function takes arrays that a bench wrote and returns fitted values, or
-# raises FitError when the data are missing, garbled or out of the shape the
-# model can take. model/fit.py runs the benches and prints the results.
 
 import math
 
@@ -16,18 +13,16 @@ class FitError(ValueError):
     pass
 
 
-# Largest phase of the open-loop gain at the first point of the sweep, deg
-LOW_PHASE_DEG = 5.0
-# Fit band of the open-loop gain, as a multiple of the loop crossover
-FIT_BAND_ABOVE_CROSSOVER = 3.0
-# Largest RMS error of the two-pole fit over its band, dB (magnitude and
-# phase counted alike, one neper of either being 8.7 dB)
-OPEN_LOOP_FIT_MAX_DB = 0.5
-# Window of the sliding slope that reads a slew rate, s. It is longer than
-# the 10 ns input edge, whose feedthrough lifts shorter windows.
-SLEW_WINDOW_S = 50e-9
-# Edges whose step is at least this share of the largest are slewing edges
-SLEW_EDGE_SHARE = 0.9
+# open-loop fit
+LOW_PHASE_DEG            = 5.0     # largest phase at the first point, deg
+FIT_BAND_ABOVE_CROSSOVER = 3.0     # band end over the loop crossover
+OPEN_LOOP_FIT_MAX_DB     = 0.5     # RMS error, a neper counted as 8.7 dB
+
+# slew rates
+# The window is longer than the 10 ns input edge, whose feedthrough through
+# the compensation lifts any shorter one.
+SLEW_WINDOW_S   = 50e-9
+SLEW_EDGE_SHARE = 0.9              # slewing edges, share of the largest step
 
 
 def _positive_rising(frequency):

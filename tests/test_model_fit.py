@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_model_fit.py    fit code of the amplifier model on known responses
 # ----------------------------------------------------------------------------
-# Synthetic responses of known gain, poles, slew rates, offset, limits and
-# supply coupling, which the fit must recover within the stated tolerance:
-# tight enough that a factor of 2 or a swapped sign fails. The settle
-# error's worst pick is tried with the larger error first and last, and
-# missing or garbled inputs must raise.
 
 import math
 import re
@@ -17,8 +12,7 @@ import pytest
 from model import fit, fitting
 from model.fitting import FitError
 
-# Tolerance of a recovered parameter, relative
-TOLERANCE = 0.02
+TOLERANCE = 0.02                   # relative, on every recovered value
 
 FREQUENCY = np.logspace(0, 9, 181)
 A0, FP1, FP2, BETA = 1.0e4, 200.0, 28e6, 2 / 3
