@@ -203,3 +203,47 @@ the same, and the fast_hot phase margin moved in the second decimal
 Fix: the net name breaks ties. Builds with PYTHONHASHSEED 1, 2 and 3 now
 give the same geometry, and the four other block scripts gave the same
 geometry under two seeds.
+
+16 Model slowed by its own output limit
+=======================================
+
+The first model put its soft output limits in series with the output, with
+each knee width read where the transistors' open-loop DC slope has fallen
+to half its value at 0.5 V (148 and 282 mV at typical). The transistors'
+slope falls gently over most of the range through their output
+conductance, so these knees are wide, and at 0.5 V the limiter's own slope
+was 0.84. That scaled the model's gain-bandwidth down by 1.5 dB, and the
+model settled 24 to 47 % later than the transistors (model bench at
+typical, first attempt, settle_error_pct 46.5).
+
+A second attempt read the knees where the slope has fallen to a tenth,
+which made them narrow (18 and 36 mV) and brought typical to 6.1 %,
+slow_cold to 4.2 % and fast_hot to 12.4 % (slow_cold and fast_hot from
+signoff sim of the model bench, typical from model/fit.py run directly on
+the same corner's header and extracted netlists). Those knees were computed with a wrong relation between
+slope and distance from the limit, and a limit in series with the output
+still scales the gain-bandwidth wherever its slope is below one.
+
+Fix: the limit acts on the integrating node. Its conductance is the inverse
+of the soft limit, so the DC transfer is the soft limit of the linear gain
+while the gain-bandwidth holds up to the knees, as with the transistors'
+output conductance. The knees are read at half slope again, and the fit
+divides the gain and multiplies the pole by the limit's slope at 0.5 V, so
+the model's small-signal gain there is the measured one.
+
+17 Model late on every edge at fast_hot
+=======================================
+
+With the limit fixed, fast_hot still settled 8 to 12 % later in the model,
+also on a 1 mV step, where nothing slews. The open-loop gain and the
+closed-loop response from SENSE_P matched within 0.7 dB up to 10 MHz. A
+run with INP and INN saved showed the cause: in the transistors INP rises
+above its final value as INN moves and falls back while the output
+settles. The pair's gate-source capacitance couples the two inputs through
+the tail, and the model had a capacitance to VSS alone on each input.
+
+Fix: the model has a capacitance from each input to VSS and one between
+the inputs, fitted from both input currents at the loop crossover (0.09 and
+0.15 pF at typical). The worst edge error fell to 0.86 % at typical and
+2.81 % at fast_hot (signoff sim of the model bench at the three corners).
+
