@@ -247,3 +247,20 @@ the inputs, fitted from both input currents at the loop crossover (0.09 and
 0.15 pF at typical). The worst edge error fell to 0.86 % at typical and
 2.81 % at fast_hot (signoff sim of the model bench at the three corners).
 
+18 A compensation unit left unconnected is caught by no row
+===========================================================
+
+The fault first tried for the model was one of the four 5 pF compensation
+units with its CN side left open. The loop crossover rose from 1.4 to
+1.9 MHz at typical and the phase margin fell to 73.8 deg at fast_hot
+(loop bench on the schematic), so every row still passed. With both CN
+units open the margin read 40 deg at typical with SENSE_P = 1.1 V alone
+and 82 deg elsewhere, too uneven to carry a fault.
+
+Fix: the planted circuit fault that moves the model is the tail current
+source with two units in place of six, in the schematic and the layout
+script alike. The fitted gain-bandwidth falls from 2.14 to 0.79 MHz and the
+slew rate from 0.96 to 0.35 V/us at typical, and the settling row fails at
+typical (1.85 us) and slow_cold (2.39 us), while the model still agrees
+with the transistors within 2.6 % (signoff sim on the extracted blocks
+with the patch applied).
