@@ -12,7 +12,7 @@ MODEL  := build/model/ls_amplifier_model.osdi
 BLOCKS := $(basename $(notdir $(wildcard layout/ls_*.py)))
 GDS    := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all setup test layout model rules plots transfer sim signoff crossings clean
+.PHONY: all setup test layout model rules plots curves transfer sim signoff crossings supply-noise clean
 
 all: test
 
@@ -20,7 +20,7 @@ all: test
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
 	@for tool in ngspice openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
@@ -49,6 +49,10 @@ rules: layout
 plots: layout
 	$(KLAYOUT_PYTHON) layout/render.py doc $(GDS)
 
+# performance curves for the documents, from the last sign-off run
+curves:
+	$(PYTHON) doc/curves.py build/signoff/lantern_sense doc
+
 # main job: the transfer bench at typical
 transfer:
 	signoff sim $(CONFIG) transfer --corner typical
@@ -66,6 +70,11 @@ signoff:
 # shortest benches at the crossings that CI does not run
 crossings:
 	signoff run $(CROSSINGS)
+
+# output error under seeded supply noise: the fitted model at every corner,
+# the transistors against the model at typical
+supply-noise: $(MODEL) $(GDS)
+	$(PYTHON) -m model.supply_noise
 
 clean:
 	rm -rf build
