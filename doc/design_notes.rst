@@ -264,3 +264,17 @@ slew rate from 0.96 to 0.35 V/us at typical, and the settling row fails at
 typical (1.85 us) and slow_cold (2.39 us), while the model still agrees
 with the transistors within 2.6 % (signoff sim on the extracted blocks
 with the patch applied).
+
+19 Two fault builds delete each other's PCell module
+====================================================
+
+With a second planted fault that rebuilds a GDS, a whole sign-off run
+failed the start-up fault as "no catch": its build of ls_reference stopped
+with a missing /tmp/via_stack_code_pre.py. The kit's PCell library writes
+each preprocessed module under one fixed name in the temporary folder and
+deletes it once loaded, and signoff builds the two faults' copies at the
+same time, so one build removed the other's file.
+
+Fix: layout/kit.py loads the library with a temporary folder of its own.
+Five blocks built at once by make -j 5 gave layouts that KLayout's
+LayoutDiff finds identical to the ones built one at a time before.

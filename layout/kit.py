@@ -3,13 +3,23 @@
 # ----------------------------------------------------------------------------
 import os
 import sys
+import tempfile
 
 PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                           "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's PCell library writes each preprocessed module under one fixed name
+# in the temporary folder and deletes it after loading, so two builds at once
+# remove each other's file. Each build loads it from a folder of its own.
+with tempfile.TemporaryDirectory(prefix="pycells-") as private:
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = None
 
 # ============================================================================
 # Layers
