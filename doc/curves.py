@@ -487,7 +487,7 @@ def main(argv=None):
         return 1
 
     output.mkdir(parents=True, exist_ok=True)
-    source = shown(run)
+    source = f"drawn by doc/curves.py from {shown(run)}"
     draw_transfer(data["transfer"], corners,
                   f"{source}, transfer bench, {corner_list}, {extracted}",
                   output / "curve_transfer.png")
@@ -508,7 +508,7 @@ def main(argv=None):
                 f"{extracted} (solid) and model (dashed)",
                 output / "curve_supply.png")
     draw_mismatch(*data["mismatch"],
-                  f"{shown(samples_run)}, transfer bench, {MISMATCH_CORNER}, "
+                  f"drawn by doc/curves.py from {shown(samples_run)}, transfer bench, {MISMATCH_CORNER}, "
                   f"{len(data['mismatch'][0])} samples, {samples_view}",
                   output / "curve_mismatch.png")
     return 0

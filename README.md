@@ -4,7 +4,9 @@ lantern-sense is a remote-sense difference amplifier for core-rail telemetry on 
 
     OUT = VREF + (SENSE_P - SENSE_N) / 2        SENSE_P - SENSE_N = 0.5 to 1.1 V
 
-Every block is a hand-written SPICE subcircuit under `ip/`. The five leaf blocks are drawn from the kit's PCells by one short KLayout script each under `layout/`, and every bench of the sign-off simulates their extracted netlists (Magic, device junctions and wire capacitance, no wire resistance). A top-level assembly of the five drawn blocks is not built yet.
+Every block is a hand-written SPICE subcircuit under `ip/`. The five leaf blocks are drawn from the kit's PCells by one short KLayout script each under `layout/`, and every bench of the sign-off simulates their extracted netlists (Magic, device junctions and wire capacitance, no wire resistance). A top-level assembly of the five drawn blocks is not built yet. A Verilog-A model of the amplifier, fitted at each corner from the extracted transistors, is in `model/`.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst): electrical characteristics at every corner, performance curves, the error budget against its measured parts, output noise, supply-noise records on the model, layout and area, and the model's fitted parameters.
 
 ## 1 Block diagram
 
@@ -45,7 +47,7 @@ The top cell has the pins below.
 
 ## 2 Results
 
-The table gives every row of the specification. Each figure comes from `signoff run signoff/lantern_sense.toml` of 2026-12-25, with all five leaf blocks extracted from their built GDS (parasitics = "c"), at the typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives) corners. No figure below comes from the schematic or from the model.
+The table gives every row of the specification. Each figure comes from `signoff run signoff/lantern_sense.toml` of 2026-12-25, with all five leaf blocks extracted from their built GDS (parasitics = "c"), at the typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives) corners. No figure below comes from the schematic; model_settling compares the model with the extracted blocks.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -60,9 +62,9 @@ The table gives every row of the specification. Each figure comes from `signoff 
 | ground_rejection at 100 kHz (stretch) | at least 40 dB | 69.3 dB | 70.2 dB | 68.3 dB | met, extracted |
 | startup, bias error after a 10 us ramp | at most 1 % | 4.6e-5 % | 5.3e-6 % | 2.1e-5 % | met, extracted |
 | quiescent_current | at most 240 uA | 135 uA | | | met, extracted |
-| model_settling, model against transistors | at most 15 % | | | | pending, no model yet |
+| model_settling, model against transistors | at most 15 % | 0.86 % | 1.25 % | 2.81 % | met, model against extracted |
 
-The verdict of the run is SIGNOFF OPEN: the one open item is model_settling, listed in `signoff/pending` with the model, its planted fault and the datasheet. The two planted circuit faults were caught in the same run.
+The verdict of the run is SIGNOFF PASS, with the three planted circuit faults caught in the same run. `signoff/pending` is empty.
 
 The rejection rows read their figure at the condition's frequency, and each bench prints the frequency it read (at_hz). The figures at the other frequency of interest, from `signoff sim` of the same benches on the same extracted netlists with `--at`, are below. They are figures only: the specification sets supply rejection at 1 kHz and ground rejection at 100 kHz.
 
@@ -91,7 +93,7 @@ Further figures from the sign-off run are listed below; the saturation margins c
 
 | Configuration | Kind | What it judges | Last line, 2026-12-25 |
 |---|---|---|---|
-| signoff/lantern_sense.toml | models | every row of the specification on the five extracted blocks, the mismatch row, two planted circuit faults; includes `signoff/lantern_sense.limits.toml`, an equal copy of the locked limits | SIGNOFF OPEN (model_settling) |
+| signoff/lantern_sense.toml | models | every row of the specification on the five extracted blocks, the mismatch row, the model bench, three planted circuit faults; includes `signoff/lantern_sense.limits.toml`, an equal copy of the locked limits | SIGNOFF PASS |
 | signoff/ls_network.toml | analog | DRC, LVS, R2/R1 and R4/R3 ratio error at most 0.05 % (0.00016 %, benches/ratio.sp) | SIGNOFF PASS |
 | signoff/ls_gain.toml | analog | DRC, LVS, gain-stage supply current 24 to 67 uA (30.4 to 60.6 uA, benches/gain_current.sp), the planted layout fault | SIGNOFF PASS |
 | signoff/ls_output.toml | analog | DRC, LVS, output NMOS quiescent current at least 20 uA at SENSE_P = 0.5 and 1.1 V (least 29.4 uA, benches/output_current.sp) | SIGNOFF PASS |
@@ -100,13 +102,14 @@ Further figures from the sign-off run are listed below; the saturation margins c
 
 The block configurations share the three corners of the locked limits (`signoff/common/corners.toml`). Their rows are the project's own checks of one block alone; their windows come from the plan's bias and current budgets, not from the specification.
 
-Three planted faults are listed, each a patch that the run applies to a copy:
+Four planted faults are listed, each a patch that the run applies to a copy:
 
 - `tests/faults/startup_never_releases.patch` puts the gate of the start-up sense device XMSU1 on VSS, in the schematic and in the layout script alike, and must fail the startup row (lantern_sense).
 - `tests/faults/r3_to_vss.patch` wires R3 to the local ground instead of SENSE_N, and must fail function_typical through the ±50 mV ground levels of the transfer bench (lantern_sense).
+- `tests/faults/tail_two_units.patch` gives the tail current source two units in place of six, in the schematic and the layout script alike, which cuts the model's fitted gain-bandwidth and slew rate to about a third, and must fail the settling row (lantern_sense).
 - `tests/faults/pair_unit_swapped.patch` types one unit of the second input-pair row on the wrong side in `layout/ls_gain.py`, and must fail LVS (ls_gain).
 
-All three were caught in the runs of 2026-12-25.
+All four were caught in the runs of 2026-12-25.
 
 ## 4 Layout
 
@@ -129,7 +132,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, K
     make setup transfer     # the transfer bench at typical, with its figures
     make setup test         # the tests of the measurement code and benches
 
-`make layout` builds the GDS of the drawn blocks, which every sign-off run needs; `make sim BENCH=loop CORNER=fast_hot` then runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the GDS with `make layout`, runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25, on a fresh clone with an empty HOME, took 351 s on an 8-core machine (an earlier run the same day took 225 s; in the last run the spec item of lantern_sense took 253 s) and exited 0 (SIGNOFF OPEN for lantern_sense on model_settling only, faults 2 of 2 caught, SIGNOFF PASS for the five blocks).
+`make layout` builds the GDS of the drawn blocks and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; `make sim BENCH=loop CORNER=fast_hot` then runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the GDS with `make layout` and the model with `make model`, runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25, on a fresh clone with an empty HOME, took 351 s on an 8-core machine (an earlier run the same day took 225 s; in the last run the spec item of lantern_sense took 253 s) and exited 0 (SIGNOFF OPEN for lantern_sense on model_settling only, faults 2 of 2 caught, SIGNOFF PASS for the five blocks).
 
 ## 6 Benches
 
@@ -146,5 +149,7 @@ Every bench of the IP is a plain ngspice deck under `benches/`. The sources reac
 | ground | rejection_db, at_hz | AC common to SENSE_P and SENSE_N, read at ground_freq (100 kHz in the row), SENSE_P = 0.5 and 1.1 V |
 | startup | error_pct | 10 us VDD ramp against an operating point at full supply, `measure.startup` |
 | iq | iq_ua | supply current less the load and network currents, from a transient |
+| model | settle_error_pct, fitted parameters | `model/fit.py`: transistor runs of `benches/model_ac.sp`, `benches/model_dc.sp` and the settle bench's step (`benches/model_step.sp`), the fit, and the same runs on the fitted Verilog-A model with the extracted network; fails beyond 3 dB of supply-coupling error from 1 kHz to 10 MHz |
+| noise | noise_rms_uv, spot densities | `.noise` at SENSE_P = 0.5 and 1.1 V, referred to the sensed voltage by `measure.noise`, with the network's share; no row, run by `signoff sim` |
 
 The Python measurements in `measure/` are tested in `tests/` on signals with known answers and on an ngspice loop of known phase margin; `tests/test_bench_read.py` runs the control blocks of the psrr and ground benches on first-order high-pass filters of known response and fails if the read lands on another point of the sweep.
