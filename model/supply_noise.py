@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.wrdata import DataError, columns, read
+from model.fit import BenchError, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lantern_sense.toml"
@@ -237,16 +238,10 @@ def check_cells(text, blocks):
 
 def printed_figures(log, names, source="the model bench"):
     """{name: value} of 'name = number' lines, each printed exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
-        if len(found) != 1:
-            raise SupplyNoiseError(f"{source} printed {name} {len(found)} times")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise SupplyNoiseError(f"{source} printed {name} as {found[0]}") from None
-    return values
+    try:
+        return printed(log, names)
+    except BenchError as error:
+        raise SupplyNoiseError(f"{source}: {error}") from None
 
 
 class Corner:
