@@ -216,14 +216,17 @@ def main():
     worst, errors = fitting.settle_error(reference, model)
 
     figures = [
+        ("a0_at_hz", ac["frequency"][0]),
         ("transistor_a0_db", 20 * np.log10(loop["a0"])),
         ("a0_db", 20 * np.log10(parameters["a0"])),
         ("fp1_hz", parameters["fp1"]),
         ("fp2_mhz", parameters["fp2"] / 1e6),
         ("gbw_mhz", parameters["a0"] * parameters["fp1"] / 1e6),
         ("open_loop_fit_rms_db", loop["fit_rms_db"]),
+        ("slew_window_ns", fitting.SLEW_WINDOW_S * 1e9),
         ("sr_rise_v_per_us", parameters["sr_rise"] / 1e6),
         ("sr_fall_v_per_us", parameters["sr_fall"] / 1e6),
+        ("vos_at_out_v", VO0),
         ("transistor_vos_uv", limits["vos"] * 1e6),
         ("vos_uv", parameters["vos"] * 1e6),
         ("dhi_mv", parameters["dhi"] * 1e3),
@@ -233,10 +236,13 @@ def main():
         ("model_vos_uv", own["vos"] * 1e6),
         ("model_dhi_mv", own["dhi"] * 1e3),
         ("model_dlo_mv", own["dlo"] * 1e3),
+        ("cin_at_mhz", CIN_AT_CROSSOVER * loop["crossover_hz"] / 1e6),
         ("ccm_pf", parameters["ccm"] * 1e12),
         ("cdif_pf", parameters["cdif"] * 1e12),
         ("kin", kin),
         ("kout", kout),
+        ("supply_band_low_khz", SUPPLY_BAND_HZ[0] / 1e3),
+        ("supply_band_high_mhz", SUPPLY_BAND_HZ[1] / 1e6),
         ("supply_error_db", psr_error),
         ("supply_bound_db", SUPPLY_BOUND_DB),
     ]
