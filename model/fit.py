@@ -204,8 +204,9 @@ def main():
     log, model_ac = corner.run("ac", "model", card)
     check_outputs(log, OP_OUTPUTS, "model")
     frequency = ac["frequency"]
-    psr_error = max(fitting.band_error_db(frequency, model_ac[name], ac[name], SUPPLY_BAND_HZ)
-                    for name in ("psr_l", "psr_m", "psr_h"))
+    levels = ("psr_l", "psr_m", "psr_h")
+    psr_error = fitting.worst_band_error_db(frequency, [model_ac[name] for name in levels],
+                                            [ac[name] for name in levels], SUPPLY_BAND_HZ)
     log, model_step = corner.run("step", "model", card)
     check_outputs(log, {"op_out_v": OP_STEP_OUTPUT}, "model")
     _, model_dc = corner.run("dc", "model", card)

@@ -301,6 +301,14 @@ def band_error_db(frequency, model, measured, band):
     return float(np.max(np.abs(20 * np.log10(np.abs(model[inside]) / np.abs(measured[inside])))))
 
 
+def worst_band_error_db(frequency, models, measured, band):
+    """Largest band_error_db over pairs of model and measured sweeps."""
+    if not models or len(models) != len(measured):
+        raise FitError("the compared sweeps do not pair up")
+    return max(band_error_db(frequency, model, reference, band)
+               for model, reference in zip(models, measured))
+
+
 # ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------

@@ -194,6 +194,19 @@ def test_supply_coupling_recovers_both_terms():
                         20 * math.log10(2))
 
 
+def test_worst_band_error_in_either_order():
+    ones = np.ones_like(FREQUENCY, dtype=complex)
+    models, measured = [2 * ones, 1.1 * ones], [ones, ones]
+    expected = 20 * math.log10(2)
+    assert math.isclose(fitting.worst_band_error_db(FREQUENCY, models, measured, (1e3, 1e7)), expected)
+    assert math.isclose(fitting.worst_band_error_db(FREQUENCY, models[::-1], measured, (1e3, 1e7)),
+                        expected)
+    with pytest.raises(FitError):
+        fitting.worst_band_error_db(FREQUENCY, models, measured[:1], (1e3, 1e7))
+    with pytest.raises(FitError):
+        fitting.worst_band_error_db(FREQUENCY, [], [], (1e3, 1e7))
+
+
 def test_supply_coupling_needs_the_whole_band():
     ones = np.ones_like(FREQUENCY, dtype=complex)
     with pytest.raises(FitError, match="band"):
