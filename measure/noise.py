@@ -193,7 +193,7 @@ def measure(folder):
             copies.append(copy_figures(spectrum, entries))
         except DataError as error:
             raise DataError(f"copy {copy}: {error}") from None
-    return worst(copies)
+    return worst(copies) + [("band_low_hz", BAND_HZ[0]), ("band_high_mhz", BAND_HZ[1] / 1e6)]
 
 
 # ----------------------------------------------------------------------------

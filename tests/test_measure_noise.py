@@ -266,7 +266,8 @@ def test_cli_prints_figures(tmp_path, capsys):
     assert noise.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(printed) == ["noise_1k_nv", "noise_10k_nv", "noise_100k_nv", "noise_1meg_nv",
-                             "noise_rms_uv", "network_noise_share_pct", "network_units"]
+                             "noise_rms_uv", "network_noise_share_pct", "network_units",
+                             "band_low_hz", "band_high_mhz"]
     assert float(printed["network_noise_share_pct"]) == pytest.approx(50.0, rel=1e-5)
 
 
