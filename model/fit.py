@@ -95,18 +95,26 @@ def printed(log, names):
     return values
 
 
-def simulate(folder, name, text, data):
-    """Run one deck in folder; return its log and the data file it wrote."""
+def ngspice(folder, name, text):
+    """Run one deck in folder and return its log; an error or an aborted
+    analysis fails the run."""
     path = folder / f"{name}.sp"
     path.write_text(text)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if (run.returncode != 0 or re.search(r"(?im)^\s*error", log)
+            or re.search(r"(?i)interrupted|aborted|too small", log)):
+        raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
+    return log
+
+
+def simulate(folder, name, text, data):
+    """Run one deck in folder; return its log and the data file it wrote."""
     target = folder / data
     if target.exists():
         target.unlink()
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
+    log = ngspice(folder, name, text)
     try:
         data = read(target)
     except DataError as error:

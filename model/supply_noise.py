@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.wrdata import DataError, columns, read
-from model.fit import BenchError, printed
+from model.fit import BenchError, ngspice, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lantern_sense.toml"
@@ -336,17 +336,13 @@ def simulate(folder, name, text, samples, corner):
     shutil.copy(corner.init, folder / ".spiceinit")
     (folder / "disturbance.inc").write_text(
         pwl_source("Vdd", "VDD", corner.values["vdd"], samples, SAMPLE_TIME))
-    path = folder / f"{name}.sp"
-    path.write_text(text)
     data = folder / f"{name}.txt"
     started = clock.monotonic()
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    try:
+        log = ngspice(folder, name, text)
+    except BenchError as error:
+        raise SupplyNoiseError(str(error)) from None
     seconds = clock.monotonic() - started
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if (run.returncode != 0 or re.search(r"(?im)^\s*error", log)
-            or re.search(r"(?i)interrupted|aborted|too small", log)):
-        raise SupplyNoiseError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
     tags = [str(tag) for tag in range(1, len(SENSE_LEVELS) + 1)]
     quiet = printed_figures(log, [f"quiet{tag}" for tag in tags], f"{folder.name}/{name}")
     try:
