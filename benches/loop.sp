@@ -5,7 +5,8 @@
 * the node that joins R4 and the load (no). Copy a takes the series voltage
 * injection, copy b the shunt current injection; both sit at the same bias.
 *   Tv = -v(ao)/v(no)      Ti = i(Vinj)/(1 - i(Vinj))
-* measure.loop combines them into T = (Tv Ti - 1)/(Tv + Ti + 2).
+* measure.loop combines them into T = (Tv Ti - 1)/(Tv + Ti + 2), and reads
+* the feedback pole at INN from v(inn)/v(no) of copy a.
 * ----------------------------------------------------------------------------
 .include ../ip/ls_amplifier.spice
 
@@ -54,8 +55,9 @@ echo "iref_ua = $&iref_ua"
 ac dec 40 10 1e9
 let tv = -v(aoa)/v(noa)
 let ti = i(Vinjb)/(1 - i(Vinjb))
+let fb = v(inna)/v(noa)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt tv ti
+wrdata loop.txt tv ti fb
 .endc
 .end

@@ -31,13 +31,14 @@ TRACK_HALF = 0.3
 VSS_COLUMN = DEVICE_X + 10.9
 OUT_TRUNK  = DEVICE_X + 14.0
 
-# MIM array, CN row below, CP row above
+# MIM array, filled by column from the bottom, every bottom plate on CN
+CAP_UNITS  = 2
+CAP_ROWS   = 2
 CAP_X      = 25.0
 CAP_Y      = 4.0
 CAP_SIDE   = 58.0
 CAP_PITCH  = 62.2
 PLATE_EDGE = 0.6
-CP_STRAP_Y = 95.0
 CN_STRAP_Y = 25.0
 
 TIE_STEP   = 2.0
@@ -63,7 +64,8 @@ def gate_bar(block, x, y, width, fingers, metal_left=None, metal_right=None):
 
 def draw(path):
     block = kit.Block("ls_output")
-    top_x = CAP_X + CAP_PITCH + CAP_SIDE + PLATE_EDGE
+    columns = -(-CAP_UNITS // CAP_ROWS)
+    top_x = CAP_X + (columns - 1) * CAP_PITCH + CAP_SIDE + PLATE_EDGE
     tie_bottom = CAP_Y - PLATE_EDGE - 2.5
     tie_top = CAP_Y + CAP_PITCH + CAP_SIDE + PLATE_EDGE + 1.7
     tie_right = top_x + 1.7
@@ -146,22 +148,27 @@ def draw(path):
     # ========================================================================
     # MIM array
     # ========================================================================
-    # Top plates (TopMetal1) are OUT, bottom plates (Metal5) CN below and CP above.
-    for row in range(2):
-        for column in range(2):
-            block.pcell("cmim", CAP_X + column * CAP_PITCH, CAP_Y + row * CAP_PITCH, **CMIM)
+    # Top plates (TopMetal1) are OUT, bottom plates (Metal5) CN. Metal5
+    # bridges join each unit to the one above it and to the one on its right.
+    units = [(index // CAP_ROWS, index % CAP_ROWS) for index in range(CAP_UNITS)]
+    for column, row in units:
+        x, y = CAP_X + column * CAP_PITCH, CAP_Y + row * CAP_PITCH
+        block.pcell("cmim", x, y, **CMIM)
+        if (column, row + 1) in units:
+            block.rect("Metal5", x + 5.0, y + CAP_SIDE, x + CAP_SIDE - 5.0, y + CAP_PITCH)
+        if (column + 1, row) in units:
+            block.rect("Metal5", x + CAP_SIDE, y + 5.0, x + CAP_PITCH, y + CAP_SIDE - 5.0)
 
-    right_edge = CAP_X + CAP_PITCH + CAP_SIDE
+    right_edge = CAP_X + (columns - 1) * CAP_PITCH + CAP_SIDE
     top_edge = CAP_Y + CAP_PITCH + CAP_SIDE
     block.rect("TopMetal1", OUT_TRUNK - 1.5, gap_y - 5.0, right_edge - 1.0, gap_y + 5.0)
-    block.rect("TopMetal1", CAP_X + CAP_SIDE - 1.0, CAP_Y + 1.0, CAP_X + CAP_PITCH + 1.0, top_edge - 1.0)
+    for column in range(columns - 1):
+        left = CAP_X + column * CAP_PITCH + CAP_SIDE - 1.0
+        block.rect("TopMetal1", left, CAP_Y + 1.0, left + CAP_PITCH - CAP_SIDE + 2.0, top_edge - 1.0)
     block.label("TopMetal1", "OUT", OUT_TRUNK, gap_y)
 
-    for strap_y, net, row in ((CN_STRAP_Y, "CN", 0), (CP_STRAP_Y, "CP", 1)):
-        row_y = CAP_Y + row * CAP_PITCH
-        block.rect("Metal5", CAP_X + CAP_SIDE, row_y + 5.0, CAP_X + CAP_PITCH, row_y + CAP_SIDE - 5.0)
-        block.rect("Metal5", 0.0, strap_y, CAP_X, strap_y + 10.0)
-        block.label("Metal5", net, 0.5, strap_y + 5.0)
+    block.rect("Metal5", 0.0, CN_STRAP_Y, CAP_X, CN_STRAP_Y + 10.0)
+    block.label("Metal5", "CN", 0.5, CN_STRAP_Y + 5.0)
 
     # ========================================================================
     # Substrate ties

@@ -67,9 +67,38 @@ def margin(frequency, gain):
     return figures
 
 
+def feedback_pole(frequency, feedback, crossover_hz):
+    """Return the -3 dB point of the feedback network against its first
+    point, its ratio to the loop crossover and its lag at the crossover."""
+    if np.any(np.abs(feedback) == 0):
+        raise DataError("the feedback is zero at some point of the sweep")
+    relative = feedback / feedback[0]
+    magnitude = np.abs(relative)
+    log_frequency = np.log(frequency)
+
+    below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise DataError("the feedback never falls by 3 dB within the sweep")
+    k = below[0] - 1
+    log_magnitude = np.log(magnitude)
+    log_pole = interpolate(np.log(1 / np.sqrt(2)), log_magnitude[k], log_magnitude[k + 1],
+                           log_frequency[k], log_frequency[k + 1])
+
+    lag = -np.degrees(np.unwrap(np.angle(relative)))
+    crossover_lag = np.interp(np.log(crossover_hz), log_frequency, lag)
+    pole_hz = np.exp(log_pole)
+    return [
+        ("inn_pole_mhz", pole_hz / 1e6),
+        ("inn_pole_ratio", pole_hz / crossover_hz),
+        ("feedback_lag_deg", crossover_lag),
+    ]
+
+
 def measure(data):
-    frequency, tv, ti = columns(data, "frequency", complex_names=("tv", "ti"))
-    return margin(frequency, loop_gain(tv, ti))
+    frequency, tv, ti, feedback = columns(data, "frequency", complex_names=("tv", "ti", "fb"))
+    figures = margin(frequency, loop_gain(tv, ti))
+    crossover_hz = dict(figures)["crossover_mhz"] * 1e6
+    return figures + feedback_pole(frequency, feedback, crossover_hz)
 
 
 def main(argv=None):

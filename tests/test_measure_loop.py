@@ -112,9 +112,15 @@ def test_no_crossing_raises():
         figures(two_pole(FREQUENCY[:200], A0, 1.5e6))
 
 
-def write_loop(path, gain, ratio=0.3):
+def single_pole_feedback(frequency, pole_hz, low=2 / 3):
+    return low / (1 + 1j * frequency / pole_hz) + 0j
+
+
+def write_loop(path, gain, ratio=0.3, feedback=None):
     tv, ti = injections(gain, ratio)
-    wrdata.write(path, {"frequency": FREQUENCY, "tv": tv, "ti": ti})
+    if feedback is None:
+        feedback = single_pole_feedback(FREQUENCY, 30e6)
+    wrdata.write(path, {"frequency": FREQUENCY, "tv": tv, "ti": ti, "fb": feedback})
 
 
 def test_cli_prints_figures(tmp_path, capsys):
@@ -122,7 +128,44 @@ def test_cli_prints_figures(tmp_path, capsys):
     assert loop.main([str(tmp_path / "loop.txt")]) == 0
     out = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in out] == [
-        "pm_deg", "crossover_mhz", "loop_gain_db", "lag135_mhz"]
+        "pm_deg", "crossover_mhz", "loop_gain_db", "lag135_mhz",
+        "inn_pole_mhz", "inn_pole_ratio", "feedback_lag_deg"]
+
+
+# ----------------------------------------------------------------------------
+# Feedback pole at INN
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pole_hz", [3e6, 12e6, 30e6])
+@pytest.mark.parametrize("low", [2 / 3, -0.4])
+def test_feedback_pole_known(pole_hz, low):
+    crossover_hz = 3.5e6
+    figures = dict(loop.feedback_pole(FREQUENCY, single_pole_feedback(FREQUENCY, pole_hz, low),
+                                      crossover_hz))
+    assert figures["inn_pole_mhz"] == pytest.approx(pole_hz / 1e6, rel=0.01)
+    assert figures["inn_pole_ratio"] == pytest.approx(pole_hz / crossover_hz, rel=0.01)
+    lag = math.degrees(math.atan(crossover_hz / pole_hz))
+    assert figures["feedback_lag_deg"] == pytest.approx(lag, abs=0.2)
+
+
+def test_feedback_pole_doubled_is_seen():
+    single = dict(loop.feedback_pole(FREQUENCY, single_pole_feedback(FREQUENCY, 12e6), 3.5e6))
+    double = dict(loop.feedback_pole(FREQUENCY, single_pole_feedback(FREQUENCY, 24e6), 3.5e6))
+    assert double["inn_pole_mhz"] / single["inn_pole_mhz"] == pytest.approx(2.0, rel=0.01)
+    assert single["feedback_lag_deg"] > 1.8 * double["feedback_lag_deg"]
+
+
+def test_feedback_without_pole_raises():
+    with pytest.raises(wrdata.DataError, match="never falls by 3 dB"):
+        loop.feedback_pole(FREQUENCY, np.full(len(FREQUENCY), 0.5 + 0j), 3.5e6)
+
+
+def test_cli_reads_the_feedback_column(tmp_path, capsys):
+    path = tmp_path / "loop.txt"
+    write_loop(path, two_pole(FREQUENCY, A0, 1.5e6), feedback=single_pole_feedback(FREQUENCY, 8e6))
+    assert loop.main([str(path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["inn_pole_mhz"]) == pytest.approx(8.0, rel=0.01)
 
 
 def garble(text, kind):
@@ -130,6 +173,8 @@ def garble(text, kind):
     if kind == "real tv":
         lines[0][2] = "tx"
     elif kind == "no ti":
+        lines = [fields[:-4] + fields[-2:] for fields in lines]
+    elif kind == "no fb":
         lines = [fields[:-2] for fields in lines]
     elif kind == "short row":
         lines[40] = lines[40][:-1]
@@ -138,7 +183,7 @@ def garble(text, kind):
     return "\n".join(" ".join(fields) for fields in lines) + "\n"
 
 
-@pytest.mark.parametrize("kind", ["real tv", "no ti", "short row", "nan", "inf", "-x-"])
+@pytest.mark.parametrize("kind", ["real tv", "no ti", "no fb", "short row", "nan", "inf", "-x-"])
 def test_garbled_input_fails(tmp_path, capsys, kind):
     path = tmp_path / "loop.txt"
     write_loop(path, two_pole(FREQUENCY, A0, 1.5e6))
@@ -173,13 +218,20 @@ def deck_elements(deck):
     return elements
 
 
+def deck_feedback(frequency, value):
+    # Return ratio of the divider rf1, rf2 with cfb across rf2
+    s = 2j * math.pi * frequency
+    lower = value["rf2"] / (1 + s * value["rf2"] * value["cfb"])
+    return lower / (value["rf1"] + lower), value["rf1"] + lower
+
+
 def deck_gain(frequency, value):
     # Return ratio of e1, with the load and divider on node no behind rout
     s = 2j * math.pi * frequency
-    divider = value["rf1"] + value["rf2"]
+    feedback, divider = deck_feedback(frequency, value)
     load = 1 / (1 / value["rl"] + s * value["cl"] + 1 / divider)
     poles = (1 + s * value["r1"] * value["c1"]) * (1 + s * value["r2"] * value["c2"])
-    return value["e1"] / poles * load / (load + value["rout"]) * value["rf2"] / divider
+    return value["e1"] / poles * load / (load + value["rout"]) * feedback
 
 
 def deck_margin(elements):
@@ -203,9 +255,18 @@ def test_ngspice_loop_deck(tmp_path):
     result = {name: float(value) for name, value in
               (line.split(" = ") for line in run.stdout.splitlines())}
 
-    expected = deck_margin(deck_elements(deck))
+    elements = deck_elements(deck)
+    expected = deck_margin(elements)
     assert 55 < expected < 70
     assert result["pm_deg"] == pytest.approx(expected, abs=0.5)
+
+    # feedback pole of rf1 parallel with rf2 against cfb
+    parallel = elements["rf1"] * elements["rf2"] / (elements["rf1"] + elements["rf2"])
+    pole_hz = 1 / (2 * math.pi * parallel * elements["cfb"])
+    assert result["inn_pole_mhz"] == pytest.approx(pole_hz / 1e6, rel=0.02)
+    crossover_hz = result["crossover_mhz"] * 1e6
+    lag = -math.degrees(np.angle(deck_feedback(crossover_hz, elements)[0]))
+    assert result["feedback_lag_deg"] == pytest.approx(lag, abs=0.3)
 
 
 def test_sweep_starting_above_the_dominant_pole():

@@ -15,6 +15,7 @@ e3    g3  0   p2  0   1
 rout  g3  ao  100
 rf1   no  fb  10k
 rf2   fb  0   10k
+cfb   fb  0   6.3662p
 rl    no  0   10k
 cl    no  0   200p
 .ends
@@ -35,10 +36,11 @@ set num_threads=1
 ac dec 50 1 1g
 let tv = -v(aoa)/v(noa)
 let ti = i(vinjb)/(1 - i(vinjb))
+let fb = v(xa.fb)/v(noa)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata loop.txt tv ti
+wrdata loop.txt tv ti fb
 quit
 .endc
 
