@@ -53,22 +53,26 @@ plots: layout
 curves:
 	$(PYTHON) doc/curves.py build/signoff/lantern_sense doc
 
-# main job: the transfer bench at typical
-transfer:
-	signoff sim $(CONFIG) transfer --corner typical
+# Every bench target builds what its configuration names first, so that it
+# runs on a clean checkout: the GDS of the drawn blocks, and for $(CONFIG)
+# the model too, which its [spice] osdi loads
+
+# main job: the transfer bench at typical, without the mismatch samples
+transfer: $(GDS) $(MODEL)
+	signoff sim $(CONFIG) transfer --corner typical --samples 0
 
 # one bench at one corner: make sim BENCH=loop CORNER=fast_hot
 BENCH  ?= transfer
 CORNER ?= typical
-sim:
+sim: $(GDS) $(MODEL)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off, every corner and the mismatch row
-signoff:
+signoff: $(GDS) $(MODEL)
 	signoff run $(CONFIG)
 
 # shortest benches at the crossings that CI does not run
-crossings:
+crossings: $(GDS)
 	signoff run $(CROSSINGS)
 
 # output error under seeded supply noise: the fitted model at every corner,
