@@ -8,6 +8,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -36,6 +37,15 @@ HEIGHT_IN  = 4.0
 DPI        = 100
 FONT_PT    = 7.5
 CAPTION_PT = 6.5
+
+# caption at the foot of the picture: wrapped to the picture's width (at a
+# generous 0.62 em for a character of the caption's font), with the plots
+# raised above as many lines as it takes (matplotlib's line pitch is 1.2 em)
+CAPTION_X_IN    = 0.064
+CAPTION_Y_IN    = 0.04
+CAPTION_GAP_IN  = 0.04
+CAPTION_LEADING = 1.25
+CAPTION_CHARS   = int((WIDTH_IN - 2 * CAPTION_X_IN) * 72 / (0.62 * CAPTION_PT))
 
 # conditions and windows of the curves
 SENSED_RANGE    = {"sense_low": 0.5, "sense_high": 1.1}
@@ -338,13 +348,23 @@ def figure(rows=1, columns=1, **options):
                          "legend.fontsize": FONT_PT - 1})
     fig, axes = plt.subplots(rows, columns, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI,
                              layout="constrained", squeeze=False, **options)
-    fig.get_layout_engine().set(rect=(0, 0.04, 1, 0.96))
     return fig, axes
+
+
+def add_caption(fig, caption):
+    """Write the caption, wrapped, at the foot of the figure and keep the plots above it."""
+    lines = textwrap.wrap(caption, CAPTION_CHARS)
+    width, height = fig.get_size_inches()
+    text = fig.text(CAPTION_X_IN / width, CAPTION_Y_IN / height, "\n".join(lines),
+                    fontsize=CAPTION_PT, color="0.3", ha="left", va="bottom")
+    foot = CAPTION_Y_IN + len(lines) * CAPTION_LEADING * CAPTION_PT / 72 + CAPTION_GAP_IN
+    fig.get_layout_engine().set(rect=(0, foot / height, 1, 1 - foot / height))
+    return text
 
 
 def save(fig, title, caption, path):
     fig.suptitle(title, fontsize=FONT_PT + 1.5)
-    fig.text(0.01, 0.01, caption, fontsize=CAPTION_PT, color="0.3")
+    add_caption(fig, caption)
     fig.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
     plt.close(fig)
     print(path)
