@@ -146,6 +146,7 @@ Every bench of the IP is a plain ngspice deck under `benches/`. The sources reac
 | settle | settle_us | 0.5 V steps at SENSE_P, up and down from 0.5 V and from 0.6 V, every edge timed by `measure.settle` |
 | margins | margin_min_mv | `measure.margins` finds the cascodes, sinks, sources and floating sources in the simulated netlist by model, gate and terminals, and prints VDS - VDSAT of each at SENSE_P = 0.5 and 1.1 V |
 | psrr | rejection_db, at_hz | AC on VDD, read at ripple_freq (1 kHz in the row), SENSE_P = 0.5 and 1.1 V |
+| supply_step | step_mv, recover_us | VDD steps down by supply_step and back up, each in `{edge}`, at SENSE_P = sense, and `measure.supply_step` reads OUT's largest excursion from its value at the end of each 4 us dwell and the time until OUT stays within 1 mV of it |
 | ground | rejection_db, at_hz | AC common to SENSE_P and SENSE_N, read at ground_freq (100 kHz in the row), SENSE_P = 0.5 and 1.1 V |
 | startup | error_pct | 10 us VDD ramp against an operating point at full supply, `measure.startup` |
 | iq | iq_ua | supply current less the load and network currents, from a transient |
