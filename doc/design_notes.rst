@@ -278,3 +278,113 @@ same time, so one build removed the other's file.
 Fix: layout/kit.py loads the library with a temporary folder of its own.
 Five blocks built at once by make -j 5 gave layouts that KLayout's
 LayoutDiff finds identical to the ones built one at a time before.
+
+20 Supply ripple carried onto OUT through CP
+============================================
+
+With 10 pF from OUT to CP and 10 pF from OUT to CN, the supply rejection
+fell with the loop gain from 1 kHz, to 26.9 dB at 100 kHz and 8.7 dB at
+1 MHz at slow_cold, and a 60 mV supply step in 10 ns moved OUT by 47 mV
+(psrr and supply_step benches, signoff sim on the extracted blocks). CP
+sits a VSG below VP2, which the bias generator derives from VDD, so CP
+follows VDD. Above the crossover OUT is held by the compensation against
+the load, and the capacitor to CP couples the ripple onto OUT.
+
+Fix: every compensation unit returns to CN, which sits on the NMOS sinks
+and follows VSS, and ls_output loses its CP port. The capacitance was
+chosen from two, three and four 5 pF units to CN, each drawn and run on
+the extracted blocks (loop, psrr, settle and noise benches, signoff sim at
+the three corners). The worst figure of the three corners is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - To CN
+     - Rejection, 100 kHz
+     - Rejection, 1 MHz
+     - Phase margin
+     - Crossover, fast_hot
+     - Settling, slow_cold
+     - Noise, 10 Hz to 10 MHz
+   * - 10 pF
+     - 58.3 dB
+     - 38.2 dB
+     - 79.0 deg
+     - 3.83 MHz
+     - 0.47 us
+     - 360 uV
+   * - 15 pF
+     - 55.2 dB
+     - 36.2 dB
+     - 88.6 deg
+     - 2.63 MHz
+     - 0.75 us
+     - 321 uV
+   * - 20 pF
+     - 53.0 dB
+     - 35.2 dB
+     - 93.8 deg
+     - 1.99 MHz
+     - 1.02 us
+     - 301 uV
+
+10 pF gives the most rejection and the fastest settling, keeps 19 deg of
+phase margin in hand, and halves the MIM area, which takes ls_output from
+18752 to 10888 um2. The noise referred to the sensed voltage grows with the
+bandwidth but stays under 0.4 mV RMS against the 20 mV limit. The
+capacitor sets no DC figure, so the saturation margins (22.9 mV least, at
+slow_cold) and the least output NMOS current (29.4 uA, signoff run of the
+ls_output configuration) are unchanged. With 10 pF the supply step moves
+OUT by 8.9 mV at slow_cold, against 47 mV before.
+
+21 Feedback pole at INN below eight crossovers
+==============================================
+
+The plan keeps the pole of R3 parallel with R4 against the INN
+capacitance above about eight times the loop crossover. The loop bench now
+reads it from v(INN)/v(OUT) of its voltage-injection copy: 12.9 MHz at
+fast_hot, 3.4 times the 3.83 MHz crossover, with 15.5 deg of lag at the
+crossover (11.6 MHz and 4.9 times at slow_cold). Halving the compensation
+doubled the crossover, while the pole stayed where the input pair's gate
+capacitance puts it.
+
+The phase margin that the loop bench reads includes this lag and is
+79.0 deg at fast_hot, 19 deg above its limit. Capacitance added from INN
+and INP to VSS in a copy of the fast_hot loop deck cost 3.5 deg for every
+100 fF (75.5, 72.3 and 66.7 deg with 100, 200 and 400 fF), so the INP and
+INN wiring of an assembly can take about 400 fF before the margin comes
+near 65 deg. The matched capacitors across R2 and R4 that would cancel the
+pole are not built. The ratio stays a printed figure of the loop bench, and
+the phase_margin row judges its effect.
+
+22 Tail fault hidden by the faster loop
+=======================================
+
+With 10 pF of compensation the planted tail fault (two tail units in place
+of six) settles in 0.94 us at typical and 1.25 us at slow_cold, inside the
+1.5 us of the settling row, so that row no longer catches it (settle bench,
+signoff sim on the extracted blocks with the patch applied). Its supply
+rejection at 100 kHz falls to 49.8 dB at slow_cold, too close to 50 dB to
+carry a fault, and the supply step barely moves (8.6 mV).
+
+Fix: the fault is aimed at a new own row, unity_gain_frequency, at least
+3 MHz at every corner from the aol bench. The design gives 4.17 MHz or more
+there, and the fault 1.24 to 2.12 MHz. The row guards the supply rejection
+above the crossover, which rests on the loop gain at 100 kHz and 1 MHz.
+The fault still cuts the gain-bandwidth and slew rate that the model bench
+fits.
+
+23 First command of the README failed on a fresh clone
+======================================================
+
+`make setup transfer` on a fresh clone stopped with "layout of ls_network:
+there is no file build/gds/ls_network.gds". The transfer and sim targets
+ran signoff without building the GDS and the model that the configuration
+names, and CI built both before any bench, so it never saw the gap. The
+same target also ran the 40 mismatch samples.
+
+Fix: every make target that runs a bench depends on the GDS and the model
+that its configuration needs, `make transfer` passes `--samples 0`, and
+.ci/run runs `make setup transfer` on its clean checkout before anything
+else is built.
