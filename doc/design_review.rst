@@ -201,3 +201,78 @@ found in that reading.
        100 kHz, and shows that the old read lands 40 dB away; signoff sim
        on the extracted blocks with ripple_freq at 1 kHz, 100 kHz and
        1 MHz gives 68.8, 28.9 and 10.0 dB at typical.
+
+4 Cases from the review of the supply-rejection, power-down and assembly changes
+================================================================================
+
+The plan's sections on supply rejection above the crossover, the
+power-down mode and the top-level assembly were reviewed by reading and
+hand calculation. The cases below were found. Those whose part is not built
+yet are said to be so, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A flat top cell removes the ls_amplifier level that the loop bench
+       injects beside and that the model bench replaces, so phase_margin
+       and model_settling cannot run, and probes such as
+       xdut.xamp.xref.degeneration find no net.
+     - serious
+     - ls_amplifier is drawn as its own cell and listed in the sign-off in
+       place of its four leaves, so every bench keeps its wiring level and
+       probes follow the flat net names.
+     - Not built yet. The assembly is not drawn, and the sign-off
+       simulates the five extracted leaves under the hand-written
+       ls_amplifier and lantern_sense levels (signoff/pending, assembly).
+   * - 16
+     - A fault that patches a leaf rebuilds only that leaf's GDS, while an
+       assembly GDS would keep its stale copy, so the fault would read as
+       not caught.
+     - serious
+     - Each assembly GDS depends on the GDS that it places, and a fault's
+       build names the level that the sign-off simulates.
+     - Today the sign-off lists the leaves, and each fault that patches a
+       layout script rebuilds that leaf (make build/gds/ls_reference.gds,
+       make build/gds/ls_gain.gds); all three circuit faults are caught in
+       the sign-off run. The dependency of the assembly levels is not
+       built yet (signoff/pending, assembly).
+   * - 17
+     - A plain inverter on EN draws about 4 uA per square at 0.3 VDD at
+       fast_hot, four times the shutdown limit, and toggles on a slow or
+       noisy edge.
+     - serious
+     - The EN buffer starts with a Schmitt trigger of long-channel devices
+       that draws under 0.2 uA anywhere in the legal low and high ranges.
+     - Not built yet. The IP has no EN pin or power-down mode
+       (signoff/pending, power_down).
+   * - 18
+     - The dynamics budget still assumed 20 pF of compensation. With 10 pF
+       the crossover nearly doubles, the simple pole rules admit about
+       38 deg, and the feedback pole at INN costs 13.5 deg before any
+       assembly wiring.
+     - minor
+     - The compensation is 10 pF from OUT to CN alone, chosen on the
+       extracted blocks at every corner. The loop bench prints the
+       crossover, the 135 deg lag frequency and the INN pole with its ratio
+       to the crossover and its lag there. The datasheet gives the
+       unity-gain frequency, slew rate and crossover at each corner.
+     - phase_margin (79.0 deg least) and unity_gain_frequency rows; the
+       loop bench's inn_pole_ratio. The INN pole lies at 3.4 times the
+       crossover at fast_hot, short of the eight times asked, with 15.5 deg
+       of lag that the phase margin includes. The matched capacitors across
+       R2 and R4 are not built (design note 21).
+   * - 19
+     - When EN falls at SENSE_P = 1.1 V the compensation pushes the floating
+       CN below VSS until the NMOS sink and cascode clamp it.
+     - minor
+     - No circuit change. The shutdown bench prints the lowest CN voltage
+       after EN falls.
+     - Not built yet. There is no power-down mode and no shutdown bench
+       (signoff/pending, power_down).
