@@ -53,7 +53,7 @@ def _log_crossing(frequency, values, level):
 
 
 # ----------------------------------------------------------------------------
-# Open-loop gain: a0 and two poles
+# Open-loop gain: a0, two poles and a zero
 # ----------------------------------------------------------------------------
 
 def two_pole(frequency, a0, fp1, fp2):
@@ -61,13 +61,52 @@ def two_pole(frequency, a0, fp1, fp2):
     return a0 / ((1 + s / fp1) * (1 + s / fp2))
 
 
+def pole_zero(frequency, a0, fp1, fp2, fz):
+    """Two poles and a left-half-plane zero at fz."""
+    s = 1j * np.asarray(frequency, dtype=float)
+    return two_pole(frequency, a0, fp1, fp2) * (1 + s / fz)
+
+
+def _least_squares(residual, start, iterations=200):
+    """Parameters that minimise the sum of squares of residual(p), by
+    Levenberg-Marquardt with a forward-difference Jacobian."""
+    p = np.asarray(start, dtype=float)
+    r = residual(p)
+    cost, damping = r @ r, 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), len(p)))
+        for i in range(len(p)):
+            dp = np.zeros(len(p))
+            dp[i] = 1e-6
+            jacobian[:, i] = (residual(p + dp) - r) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        while damping < 1e10:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            step = np.clip(step, -1, 1)
+            trial = residual(p + step)
+            if trial @ trial < cost:
+                p, r, cost = p + step, trial, trial @ trial
+                damping = max(damping / 3, 1e-9)
+                break
+            damping *= 4
+        else:
+            break
+        if np.max(np.abs(step)) < 1e-9:
+            break
+    return p, r
+
+
 def open_loop(frequency, gain, beta):
-    """Return {a0, fp1_hz, fp2_hz, crossover_hz, fit_rms_db} of a two-pole fit.
+    """Return {a0, fp1_hz, fp2_hz, fz_hz, crossover_hz, fit_rms_db} of a fit
+    of two poles and a left-half-plane zero.
 
     a0 is the gain at the first point, which must lie below the dominant
-    pole. fp1 and fp2 are fitted in log-complex least squares over the band
-    from the first point to FIT_BAND_ABOVE_CROSSOVER times the crossover of
-    beta times the gain, where the loop's phase margin is made.
+    pole. fp1, fp2 and fz are fitted in log-complex least squares over the
+    band from the first point to FIT_BAND_ABOVE_CROSSOVER times the crossover
+    of beta times the gain, where the loop's phase margin is made. The
+    compensation to the cascode node puts the zero near the crossover; a
+    response without one leaves fz far above the band.
     """
     frequency = _positive_rising(frequency)
     gain = _finite("open-loop gain", np.asarray(gain, dtype=complex))
@@ -83,6 +122,8 @@ def open_loop(frequency, gain, beta):
     if beta * a0 <= 10:
         raise FitError(f"open-loop gain {a0:.3g} leaves no loop gain")
 
+    # start: the dominant pole at -3 dB, the second pole from the lag at the
+    # crossover, the zero a decade above the band
     magnitude = np.abs(gain)
     crossover = _log_crossing(frequency, beta * magnitude, 1.0)
     fp1 = _log_crossing(frequency, magnitude, a0 / math.sqrt(2))
@@ -90,34 +131,25 @@ def open_loop(frequency, gain, beta):
                                  + 1j * np.interp(crossover, frequency, gain.imag)))
     lag -= math.degrees(math.atan(crossover / fp1))
     fp2 = crossover / math.tan(math.radians(min(max(lag, 0.5), 80.0)))
+    fz = 10 * FIT_BAND_ABOVE_CROSSOVER * crossover
 
     band = frequency <= FIT_BAND_ABOVE_CROSSOVER * crossover
     f_fit, g_fit = frequency[band], gain[band]
 
     def residual(p):
-        error = np.log(two_pole(f_fit, a0, math.exp(p[0]), math.exp(p[1])) / g_fit)
+        error = np.log(pole_zero(f_fit, a0, *np.exp(p)) / g_fit)
         return np.concatenate([error.real, error.imag])
 
-    p = np.array([math.log(fp1), math.log(fp2)])
-    for _ in range(50):
-        r = residual(p)
-        jacobian = np.empty((len(r), 2))
-        for i in range(2):
-            dp = np.zeros(2)
-            dp[i] = 1e-6
-            jacobian[:, i] = (residual(p + dp) - r) / 1e-6
-        step = np.linalg.lstsq(jacobian, -r, rcond=None)[0]
-        p = p + np.clip(step, -1, 1)
-        if np.max(np.abs(step)) < 1e-9:
-            break
-    fp1, fp2 = math.exp(p[0]), math.exp(p[1])
-    rms_db = 20 / math.log(10) * math.sqrt(np.mean(residual(p) ** 2))
+    p, r = _least_squares(residual, np.log([fp1, fp2, fz]))
+    fp1, fp2, fz = np.exp(p)
+    rms_db = 20 / math.log(10) * math.sqrt(np.mean(r ** 2))
     if rms_db > OPEN_LOOP_FIT_MAX_DB:
-        raise FitError(f"two-pole fit is {rms_db:.2f} dB RMS off its band, more than "
+        raise FitError(f"two-pole one-zero fit is {rms_db:.2f} dB RMS off its band, more than "
                        f"{OPEN_LOOP_FIT_MAX_DB} dB")
     if fp2 <= fp1:
         raise FitError("the fitted second pole lies below the first")
-    return {"a0": a0, "fp1_hz": fp1, "fp2_hz": fp2, "crossover_hz": crossover, "fit_rms_db": rms_db}
+    return {"a0": a0, "fp1_hz": float(fp1), "fp2_hz": float(fp2), "fz_hz": float(fz),
+            "crossover_hz": crossover, "fit_rms_db": rms_db}
 
 
 # ----------------------------------------------------------------------------
@@ -259,31 +291,46 @@ def model_parameters(gain, fp1, vos, limits, vdd, vo0):
 # Supply coupling
 # ----------------------------------------------------------------------------
 
-def supply_coupling(frequency, measured, base, per_kin, per_kout, band):
-    """Return (kin, kout) that bring the model's VDD-to-OUT transfer closest
-    to the measured one over band, in relative (log) terms.
+def supply_coupling(frequency, measured, base, runs, band):
+    """Return {term: coefficient} that bring the model's VDD-to-OUT transfer
+    closest to the measured one over band, in relative (log) terms.
 
-    The model is linear in kin and kout, so its transfer is
-    base + kin (per_kin - base) + kout (per_kout - base), from three runs of
-    the model with (kin, kout) at (0, 0), (1, 0) and (0, 1).
+    The model is linear in each supply term, so its transfer is
+    base + sum of coefficient (run - base), from a run of the model with
+    every term at 0 (base) and one run with each term alone at 1 (runs).
     """
     frequency = _positive_rising(frequency)
+    if not runs:
+        raise FitError("no supply term to fit")
     arrays = [_finite(name, np.asarray(values, dtype=complex)) for name, values in
-              [("measured", measured), ("base", base), ("per_kin", per_kin), ("per_kout", per_kout)]]
+              [("measured", measured), ("base", base), *runs.items()]]
     if any(array.shape != frequency.shape for array in arrays):
         raise FitError("the supply-coupling sweeps differ in length")
-    measured, base, per_kin, per_kout = arrays
+    measured, base, *terms = arrays
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    if inside.sum() < 3 or frequency[0] > band[0] or frequency[-1] < band[1]:
+    if inside.sum() < len(terms) + 1 or frequency[0] > band[0] or frequency[-1] < band[1]:
         raise FitError("the sweep does not cover the supply-coupling band")
     if np.any(np.abs(measured[inside]) == 0):
         raise FitError("the measured supply coupling is zero in the band")
     weight = 1 / np.abs(measured[inside])
-    matrix = np.column_stack([(per_kin - base)[inside], (per_kout - base)[inside]]) * weight[:, None]
+    matrix = np.column_stack([(term - base)[inside] for term in terms]) * weight[:, None]
+    if np.linalg.matrix_rank(np.vstack([matrix.real, matrix.imag])) < len(terms):
+        raise FitError("two supply terms act alike in the band")
     target = (measured - base)[inside] * weight
     stacked = np.vstack([matrix.real, matrix.imag])
     solution = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
-    return float(solution[0]), float(solution[1])
+    return {name: float(value) for name, value in zip(runs, solution)}
+
+
+def supply_zero(kout, slope):
+    """Frequency in Hz of the zero of kout (1 + s/wzs), from kout and the
+    coefficient slope = kout/wzs of the supply's time derivative."""
+    if not (math.isfinite(kout) and math.isfinite(slope)) or kout == 0 or slope == 0:
+        raise FitError(f"the supply term kout {kout:.3g}, slope {slope:.3g} s holds no zero")
+    fzs = kout / (2 * math.pi * slope)
+    if fzs <= 0:
+        raise FitError(f"the supply zero lies in the right half-plane ({-fzs:.3g} Hz)")
+    return fzs
 
 
 def band_error_db(frequency, model, measured, band):

@@ -12,6 +12,7 @@ module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
     parameter real a0      = 5000    from (1:inf);     // DC gain between the limits, V/V
     parameter real fp1     = 400     from (0:inf);     // dominant pole between the limits, Hz
     parameter real fp2     = 5e6     from (0:inf);     // second pole, Hz
+    parameter real fz      = 1e15    from (0:inf);     // left-half-plane zero, Hz
     parameter real sr_rise = 1e6     from (0:inf);     // rising slew rate, V/s
     parameter real sr_fall = 1e6     from (0:inf);     // falling slew rate, V/s
     parameter real vos     = 0;                        // input offset, V
@@ -23,6 +24,7 @@ module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
     parameter real vsup    = 1.2     from (0:inf);     // supply of the fit, V
     parameter real kin     = 0;                        // supply to input, V/V
     parameter real kout    = 0;                        // supply to output, V/V
+    parameter real fzs     = 1e15    from (0:inf);     // zero of the supply to output, Hz
     parameter real rout    = 10      from (0:inf);     // output resistance, ohm
     parameter real ccm     = 0       from [0:inf);     // each input to VSS, F
     parameter real cdif    = 0;                        // input to input, F
@@ -57,11 +59,16 @@ module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
         tlo = zlo < zc ? -ln(1 - exp(zlo)) : 15 + exp(15) * (zlo - zc);
         I(n1) <+ c1 * ddt(V(n1)) + V(n1) + shi * thi - slo * tlo - i1;
 
-        // second pole
-        I(n2) <+ ddt(V(n2)) / (2 * `M_PI * fp2) + V(n2) - V(n1);
+        // second pole and zero, (1 + s/wp2) V(n2) = (1 + s/wz) V(n1)
+        // Both derivatives are kept in one ddt. Written as two, the equation
+        // compiled into an AC matrix without the cdif entries of the INN
+        // column; tests/test_model_va.py holds the compiled model to these
+        // equations.
+        I(n2) <+ V(n2) - V(n1) + ddt(V(n2) - (fp2 / fz) * V(n1)) / (2 * `M_PI * fp2);
 
-        // output
-        I(OUT) <+ (V(OUT) - (V(VSS) + vo0 + V(n2) + kout * dvs)) / rout;
+        // output, with the supply path kout (1 + s/wzs)
+        I(OUT) <+ (V(OUT) - (V(VSS) + vo0 + V(n2)
+                             + kout * (dvs + ddt(V(VDD, VSS)) / (2 * `M_PI * fzs)))) / rout;
 
         // input pair capacitance
         I(INP, VSS) <+ ccm * ddt(V(INP, VSS));

@@ -16,6 +16,9 @@ TOLERANCE = 0.02                   # relative, on every recovered value
 
 FREQUENCY = np.logspace(0, 9, 181)
 A0, FP1, FP2, BETA = 1.0e4, 200.0, 28e6, 2 / 3
+# compensation to the cascode node: a zero below the second pole
+ZERO_FP1, ZERO_FP2, FZ = 400.0, 11.6e6, 5.8e6
+FIT_BAND_ABOVE_CROSSOVER = fitting.FIT_BAND_ABOVE_CROSSOVER
 
 
 def close(value, expected, tolerance=TOLERANCE):
@@ -40,10 +43,43 @@ def test_open_loop_rejects_swapped_sign():
         fitting.open_loop(FREQUENCY, -fitting.two_pole(FREQUENCY, A0, FP1, FP2), BETA)
 
 
-def test_open_loop_rejects_a_response_two_poles_cannot_fit():
+def test_open_loop_rejects_a_response_the_fit_cannot_follow():
     gain = fitting.two_pole(FREQUENCY, A0, FP1, FP2) / (1 + 1j * FREQUENCY / 1.5e6) ** 2
     with pytest.raises(FitError, match="RMS"):
         fitting.open_loop(FREQUENCY, gain, BETA)
+
+
+def test_open_loop_recovers_the_zero():
+    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
+    found = fitting.open_loop(FREQUENCY, gain, BETA)
+    assert close(found["a0"], A0)
+    assert close(found["fp1_hz"], ZERO_FP1)
+    assert close(found["fp2_hz"], ZERO_FP2)
+    assert close(found["fz_hz"], FZ)
+    assert found["fit_rms_db"] < 0.01
+    assert not close(found["fz_hz"], 2 * FZ) and not close(found["fz_hz"], FZ / 2)
+
+
+def test_open_loop_of_two_poles_puts_the_zero_far_above_the_band():
+    found = fitting.open_loop(FREQUENCY, fitting.two_pole(FREQUENCY, A0, FP1, FP2), BETA)
+    assert found["fz_hz"] > 100 * FIT_BAND_ABOVE_CROSSOVER * found["crossover_hz"]
+
+
+def test_open_loop_rejects_a_zero_in_the_right_half_plane():
+    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, -FZ)
+    with pytest.raises(FitError, match="RMS"):
+        fitting.open_loop(FREQUENCY, gain, BETA)
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    (FREQUENCY, np.where(FREQUENCY > 1e6, np.nan,
+                         fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ))),
+    (FREQUENCY, fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)[1:]),
+    (FREQUENCY, -fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)),
+])
+def test_open_loop_with_a_zero_rejects_garbled_sweeps(frequency, gain):
+    with pytest.raises(FitError):
+        fitting.open_loop(frequency, gain, BETA)
 
 
 @pytest.mark.parametrize("frequency, gain", [
@@ -187,11 +223,81 @@ def test_supply_coupling_recovers_both_terms():
     per_kin = base + gain / (1 + BETA * gain)
     per_kout = base + 1 / (1 + BETA * gain)
     measured = base + (-9e-5) * (per_kin - base) + 0.52 * (per_kout - base)
-    kin, kout = fitting.supply_coupling(FREQUENCY, measured, base, per_kin, per_kout, (1e3, 1e7))
+    found = fitting.supply_coupling(FREQUENCY, measured, base, {"kin": per_kin, "kout": per_kout},
+                                    (1e3, 1e7))
+    kin, kout = found["kin"], found["kout"]
     assert close(kin, -9e-5) and close(kout, 0.52)
     assert fitting.band_error_db(FREQUENCY, measured, measured, (1e3, 1e7)) == 0
     assert math.isclose(fitting.band_error_db(FREQUENCY, 2 * measured, measured, (1e3, 1e7)),
                         20 * math.log10(2))
+
+
+def supply_runs(gain):
+    """Base and one-term runs of a loop around gain, as the model bench makes them."""
+    s = 2j * math.pi * FREQUENCY
+    closed = 1 / (1 + BETA * gain)
+    base = 0.01 * closed
+    return base, {"kin": base + gain * closed, "kout": base + closed, "slope": base + s * closed}
+
+
+KIN, KOUT, FZS = -4.3e-5, 0.028, 3.9e6
+
+
+def test_supply_coupling_recovers_the_supply_zero():
+    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
+    base, runs = supply_runs(gain)
+    slope = KOUT / (2 * math.pi * FZS)
+    measured = base + sum(value * (runs[name] - base)
+                          for name, value in [("kin", KIN), ("kout", KOUT), ("slope", slope)])
+    found = fitting.supply_coupling(FREQUENCY, measured, base, runs, (1e3, 1e7))
+    assert close(found["kin"], KIN) and close(found["kout"], KOUT)
+    fzs = fitting.supply_zero(found["kout"], found["slope"])
+    assert close(fzs, FZS)
+    assert not close(fzs, 2 * FZS) and not close(fzs, FZS / 2)
+
+
+def test_supply_coupling_without_the_slope_misses_the_rise():
+    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
+    base, runs = supply_runs(gain)
+    measured = base + KOUT * (runs["kout"] - base) + KOUT / (2 * math.pi * FZS) * (runs["slope"] - base)
+    found = fitting.supply_coupling(FREQUENCY, measured, base,
+                                    {"kin": runs["kin"], "kout": runs["kout"]}, (1e3, 1e7))
+    model = base + found["kin"] * (runs["kin"] - base) + found["kout"] * (runs["kout"] - base)
+    assert fitting.band_error_db(FREQUENCY, model, measured, (1e3, 1e7)) > 3
+
+
+def test_supply_zero_of_a_swapped_slope_fails():
+    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
+    base, runs = supply_runs(gain)
+    slope = KOUT / (2 * math.pi * FZS)
+    measured = base + KOUT * (runs["kout"] - base) - slope * (runs["slope"] - base)
+    found = fitting.supply_coupling(FREQUENCY, measured, base, runs, (1e3, 1e7))
+    assert close(found["slope"], -slope)
+    with pytest.raises(FitError, match="right half-plane"):
+        fitting.supply_zero(found["kout"], found["slope"])
+
+
+@pytest.mark.parametrize("kout, slope", [(0.028, 0.0), (0.0, 1e-9), (math.nan, 1e-9), (0.028, math.inf)])
+def test_supply_zero_needs_both_terms(kout, slope):
+    with pytest.raises(FitError):
+        fitting.supply_zero(kout, slope)
+
+
+def test_supply_coupling_rejects_missing_or_garbled_runs():
+    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
+    base, runs = supply_runs(gain)
+    measured = base + KOUT * (runs["kout"] - base)
+    with pytest.raises(FitError, match="no supply term"):
+        fitting.supply_coupling(FREQUENCY, measured, base, {}, (1e3, 1e7))
+    with pytest.raises(FitError, match="length"):
+        fitting.supply_coupling(FREQUENCY, measured, base, dict(runs, slope=runs["slope"][:-1]),
+                                (1e3, 1e7))
+    with pytest.raises(FitError, match="NaN"):
+        fitting.supply_coupling(FREQUENCY, measured, base,
+                                dict(runs, slope=np.where(FREQUENCY > 1e6, np.nan, runs["slope"])),
+                                (1e3, 1e7))
+    with pytest.raises(FitError, match="alike"):
+        fitting.supply_coupling(FREQUENCY, measured, base, dict(runs, slope=runs["kout"]), (1e3, 1e7))
 
 
 def test_worst_band_error_in_either_order():
@@ -210,7 +316,7 @@ def test_worst_band_error_in_either_order():
 def test_supply_coupling_needs_the_whole_band():
     ones = np.ones_like(FREQUENCY, dtype=complex)
     with pytest.raises(FitError, match="band"):
-        fitting.supply_coupling(FREQUENCY, ones, ones, 2 * ones, 3 * ones, (1e3, 1e10))
+        fitting.supply_coupling(FREQUENCY, ones, ones, {"kin": 2 * ones, "kout": 3 * ones}, (1e3, 1e10))
     with pytest.raises(FitError, match="band"):
         fitting.band_error_db(FREQUENCY, ones, ones, (0.1, 1e7))
     with pytest.raises(FitError, match="length"):

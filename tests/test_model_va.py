@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------------
+# test_model_va.py    compiled amplifier model against its own equations
+# ----------------------------------------------------------------------------
+# OpenVAF has compiled this model into an AC matrix that lacked the cdif
+# entries of the INN column while the source looked correct, and the fit
+# reads every AC run as the equations below. The model is compiled here and
+# its small-signal responses are held to those equations.
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.wrdata import columns, read
+from model import fitting
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "ls_amplifier_model.va"
+TOLERANCE = 1e-3                   # relative, on every response
+
+# Knees of 1 mV, 0.68 V from the limits, leave the soft limit's slope at 1
+PARAMETERS = {
+    "a0": 1e4, "fp1": 400.0, "fp2": 11.6e6, "fz": 5.8e6, "sr_rise": 2e6, "sr_fall": 2e6,
+    "vos": 0.0, "vo0": 0.5, "dhi": 0.02, "dlo": 0.0, "shi": 1e-3, "slo": 1e-3, "vsup": 1.2,
+    "kin": -4e-5, "kout": 0.03, "fzs": 4e6, "rout": 10.0, "ccm": 0.1e-12, "cdif": 0.15e-12,
+}
+INPUT_DC = 0.3
+
+
+@pytest.fixture(scope="module")
+def responses(tmp_path_factory):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    folder = tmp_path_factory.mktemp("model_va")
+    osdi = folder / "ls_amplifier_model.osdi"
+    run = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    assert run.returncode == 0 and osdi.is_file(), run.stdout + run.stderr
+
+    values = " ".join(f"{name}={value:.9g}" for name, value in PARAMETERS.items())
+    deck = f"""\
+* compiled model, small-signal responses
+.model amp ls_amplifier_model {values}
+Vdd  vdd  0 dc {PARAMETERS['vsup']}
+Vdds vdds 0 dc {PARAMETERS['vsup']} ac 1
+
+* open loop: AC on INP
+Vpg  pg 0 dc {INPUT_DC} ac 1
+Vng  ng 0 dc {INPUT_DC}
+Ngain vdd 0 pg ng outg amp
+
+* supply
+Vps  ps 0 dc {INPUT_DC}
+Vns  ns 0 dc {INPUT_DC}
+Nsupply vdds 0 ps ns outs amp
+
+* input admittance: AC on INN
+Vpy  py 0 dc {INPUT_DC}
+Vny  ny 0 dc {INPUT_DC} ac 1
+Ninput vdd 0 py ny outy amp
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+ac dec 10 1e3 1e8
+let gain = v(outg)
+let supply = v(outs)
+let ipp = -i(Vpg)
+let inp = -i(Vng)
+let ipn = -i(Vpy)
+let inn = -i(Vny)
+set wr_singlescale
+set wr_vecnames
+wrdata {folder / 'responses.txt'} gain supply ipp inp ipn inn
+.endc
+.end
+"""
+    (folder / "responses.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "responses.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and "error" not in log.lower(), log
+    names = ("gain", "supply", "ipp", "inp", "ipn", "inn")
+    frequency, *arrays = columns(read(folder / "responses.txt"), "frequency", complex_names=names)
+    return frequency, dict(zip(names, arrays))
+
+
+def relative_error(value, expected):
+    return float(np.max(np.abs(value / expected - 1)))
+
+
+def open_loop(frequency):
+    p = PARAMETERS
+    return fitting.pole_zero(frequency, p["a0"], p["fp1"], p["fp2"], p["fz"])
+
+
+def test_open_loop_is_two_poles_and_the_zero(responses):
+    frequency, data = responses
+    assert relative_error(data["gain"], open_loop(frequency)) < TOLERANCE
+    # the zero is seen: two poles alone are off by more than 10 % at the top
+    two_poles = fitting.two_pole(frequency, PARAMETERS["a0"], PARAMETERS["fp1"], PARAMETERS["fp2"])
+    assert relative_error(data["gain"], two_poles) > 0.1
+
+
+def test_supply_reaches_the_input_and_the_output_through_its_zero(responses):
+    frequency, data = responses
+    p = PARAMETERS
+    s = 2j * math.pi * frequency
+    expected = p["kin"] * open_loop(frequency) + p["kout"] * (1 + s / (2 * math.pi * p["fzs"]))
+    assert relative_error(data["supply"], expected) < TOLERANCE
+
+
+def test_input_admittance_is_symmetric(responses):
+    frequency, data = responses
+    s = 2j * math.pi * frequency
+    both = PARAMETERS["ccm"] + PARAMETERS["cdif"]
+    assert relative_error(data["ipp"], s * both) < TOLERANCE
+    assert relative_error(data["inp"], -s * PARAMETERS["cdif"]) < TOLERANCE
+    assert relative_error(data["ipn"], -s * PARAMETERS["cdif"]) < TOLERANCE
+    assert relative_error(data["inn"], s * both) < TOLERANCE
