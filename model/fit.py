@@ -27,8 +27,7 @@ CIN_AT_CROSSOVER = 1.0               # input read at the loop crossover
 # supply-coupling band and bound
 SUPPLY_BAND_HZ  = (1e3, 10e6)
 SUPPLY_BOUND_DB = 3.0
-NO_ZERO_HZ      = 1e15               # supply zero of a run without one
-SLOPE_RUN_HZ    = 1e6                # supply zero of the run that sets the slope
+FLAT_HZ         = 1e15               # supply zero and pole of a flat supply path
 
 # outputs at the operating point, V
 # A failed operating point turns silently into a transient one, so every run
@@ -180,29 +179,24 @@ def fit(ac, dc, step, vdd):
         "a0": core["a0"], "fp1": core["fp1"], "fp2": loop["fp2_hz"],
         "fz": loop["fz_hz"], "sr_rise": rise, "sr_fall": fall, "vos": core["vos"], "vo0": VO0,
         "dhi": limits["dhi"], "dlo": limits["dlo"], "shi": limits["shi"], "slo": limits["slo"],
-        "vsup": vdd, "kin": 0.0, "kout": 0.0, "fzs": NO_ZERO_HZ, "rout": ROUT, "ccm": ccm, "cdif": cdif,
+        "vsup": vdd, "kin": 0.0, "kout": 0.0, "fzs": FLAT_HZ, "fps": FLAT_HZ,
+        "rout": ROUT, "ccm": ccm, "cdif": cdif,
     }
     return parameters, loop, limits
 
 
 def supply_fit(corner, parameters, measured):
-    """kin, kout and fzs from four runs of the model, which is linear in kin,
-    kout and the slope kout/wzs."""
+    """kin, kout and the supply path's zero and pole, from three runs of the
+    model: with no supply term, with kin = 1 and with a flat kout = 1."""
     frequency = measured["frequency"]
-    settings = {"base": (0.0, 0.0, NO_ZERO_HZ), "kin": (1.0, 0.0, NO_ZERO_HZ),
-                "kout": (0.0, 1.0, NO_ZERO_HZ), "slope": (0.0, 1.0, SLOPE_RUN_HZ)}
-    runs = {}
-    for name, (kin, kout, fzs) in settings.items():
-        trial = dict(parameters, kin=kin, kout=kout, fzs=fzs)
-        _, ac = corner.run("ac", f"model_supply_{name}", model_card(trial))
+    runs = []
+    for kin, kout in [(0.0, 0.0), (1.0, 0.0), (0.0, 1.0)]:
+        trial = dict(parameters, kin=kin, kout=kout, fzs=FLAT_HZ, fps=FLAT_HZ)
+        _, ac = corner.run("ac", f"model_kin{kin:g}_kout{kout:g}", model_card(trial))
         if not np.array_equal(ac["frequency"], frequency):
             raise BenchError("the model's AC sweep differs from the transistors'")
-        runs[name] = ac["psr_m"]
-    # the slope run carries kout = 1 as well, with a slope of 1/(2 pi SLOPE_RUN_HZ)
-    base = runs.pop("base")
-    runs["slope"] = base + (runs["slope"] - runs["kout"]) * 2 * np.pi * SLOPE_RUN_HZ
-    found = fitting.supply_coupling(frequency, measured["psr_m"], base, runs, SUPPLY_BAND_HZ)
-    return found["kin"], found["kout"], fitting.supply_zero(found["kout"], found["slope"])
+        runs.append(ac["psr_m"])
+    return fitting.supply_coupling(frequency, measured["psr_m"], *runs, SUPPLY_BAND_HZ)
 
 
 def main():
@@ -212,8 +206,9 @@ def main():
 
     ac, dc, step = transistor_runs(corner)
     parameters, loop, limits = fit(ac, dc, step, vdd)
-    kin, kout, fzs = supply_fit(corner, parameters, ac)
-    parameters.update(kin=kin, kout=kout, fzs=fzs)
+    supply = supply_fit(corner, parameters, ac)
+    parameters.update(kin=supply["kin"], kout=supply["kout"], fzs=supply["fzs_hz"],
+                      fps=supply["fps_hz"])
     card = model_card(parameters)
     (folder / "ls_amplifier_fit.spice").write_text(card)
 
@@ -258,9 +253,11 @@ def main():
         ("cin_at_mhz", CIN_AT_CROSSOVER * loop["crossover_hz"] / 1e6),
         ("ccm_pf", parameters["ccm"] * 1e12),
         ("cdif_pf", parameters["cdif"] * 1e12),
-        ("kin", kin),
-        ("kout", kout),
-        ("fzs_mhz", fzs / 1e6),
+        ("kin", parameters["kin"]),
+        ("kout", parameters["kout"]),
+        ("fzs_mhz", parameters["fzs"] / 1e6),
+        ("fps_mhz", parameters["fps"] / 1e6),
+        ("supply_fit_rms_db", supply["fit_rms_db"]),
         ("supply_band_low_khz", SUPPLY_BAND_HZ[0] / 1e3),
         ("supply_band_high_mhz", SUPPLY_BAND_HZ[1] / 1e6),
         ("supply_error_db", psr_error),

@@ -291,46 +291,66 @@ def model_parameters(gain, fp1, vos, limits, vdd, vo0):
 # Supply coupling
 # ----------------------------------------------------------------------------
 
-def supply_coupling(frequency, measured, base, runs, band):
-    """Return {term: coefficient} that bring the model's VDD-to-OUT transfer
-    closest to the measured one over band, in relative (log) terms.
+def supply_shape(frequency, fzs, fps):
+    """(1 + s/wzs) / (1 + s/wps), the shape of the supply path to the output."""
+    s = 1j * np.asarray(frequency, dtype=float)
+    return (1 + s / fzs) / (1 + s / fps)
 
-    The model is linear in each supply term, so its transfer is
-    base + sum of coefficient (run - base), from a run of the model with
-    every term at 0 (base) and one run with each term alone at 1 (runs).
+
+def supply_coupling(frequency, measured, base, per_kin, per_kout, band):
+    """Return {kin, kout, fzs_hz, fps_hz, fit_rms_db} that bring the model's
+    VDD-to-OUT transfer closest to the measured one over band, in log-complex
+    least squares.
+
+    per_kin and per_kout are runs of the model with kin = 1 and with a flat
+    kout = 1, each with the other term at 0, and base the run with both at 0.
+    The output term enters the loop where kout does, so the model's transfer
+    is base + kin (per_kin - base) + kout S(s) (per_kout - base), with S the
+    supply shape. The start is the linear fit of kin, kout and a zero alone.
     """
     frequency = _positive_rising(frequency)
-    if not runs:
-        raise FitError("no supply term to fit")
     arrays = [_finite(name, np.asarray(values, dtype=complex)) for name, values in
-              [("measured", measured), ("base", base), *runs.items()]]
+              [("measured", measured), ("base", base), ("per_kin", per_kin), ("per_kout", per_kout)]]
     if any(array.shape != frequency.shape for array in arrays):
         raise FitError("the supply-coupling sweeps differ in length")
-    measured, base, *terms = arrays
+    measured, base, per_kin, per_kout = arrays
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    if inside.sum() < len(terms) + 1 or frequency[0] > band[0] or frequency[-1] < band[1]:
+    if inside.sum() < 5 or frequency[0] > band[0] or frequency[-1] < band[1]:
         raise FitError("the sweep does not cover the supply-coupling band")
     if np.any(np.abs(measured[inside]) == 0):
         raise FitError("the measured supply coupling is zero in the band")
-    weight = 1 / np.abs(measured[inside])
-    matrix = np.column_stack([(term - base)[inside] for term in terms]) * weight[:, None]
-    if np.linalg.matrix_rank(np.vstack([matrix.real, matrix.imag])) < len(terms):
-        raise FitError("two supply terms act alike in the band")
-    target = (measured - base)[inside] * weight
+    f_fit, target = frequency[inside], measured[inside]
+    to_input, to_output, rest = (per_kin - base)[inside], (per_kout - base)[inside], base[inside]
+    if np.any(np.abs(to_output) == 0):
+        raise FitError("the flat kout run does not reach OUT")
+
+    # start: kin, kout and kout/wzs solve linearly, the pole a decade above the band
+    s = 2j * math.pi * f_fit
+    weight = 1 / np.abs(target)
+    matrix = np.column_stack([to_input, to_output, s * to_output]) * weight[:, None]
     stacked = np.vstack([matrix.real, matrix.imag])
-    solution = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
-    return {name: float(value) for name, value in zip(runs, solution)}
+    if np.linalg.matrix_rank(stacked) < 3:
+        raise FitError("the supply terms act alike in the band")
+    goal = (target - rest) * weight
+    kin, kout, slope = np.linalg.lstsq(stacked, np.concatenate([goal.real, goal.imag]), rcond=None)[0]
+    fzs = kout / (2 * math.pi * slope) if kout * slope > 0 else band[1]
+    scale = abs(kin) or 1e-6, abs(kout) or 1e-3
 
+    def transfer(p):
+        shape = supply_shape(f_fit, math.exp(p[2]), math.exp(p[3]))
+        return rest + p[0] * scale[0] * to_input + p[1] * scale[1] * shape * to_output
 
-def supply_zero(kout, slope):
-    """Frequency in Hz of the zero of kout (1 + s/wzs), from kout and the
-    coefficient slope = kout/wzs of the supply's time derivative."""
-    if not (math.isfinite(kout) and math.isfinite(slope)) or kout == 0 or slope == 0:
-        raise FitError(f"the supply term kout {kout:.3g}, slope {slope:.3g} s holds no zero")
-    fzs = kout / (2 * math.pi * slope)
-    if fzs <= 0:
-        raise FitError(f"the supply zero lies in the right half-plane ({-fzs:.3g} Hz)")
-    return fzs
+    def residual(p):
+        ratio = transfer(p) / target
+        if np.any(ratio == 0):
+            return np.full(2 * len(f_fit), 1e3)
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    start = [kin / scale[0], kout / scale[1], math.log(fzs), math.log(10 * band[1])]
+    p, r = _least_squares(residual, start)
+    rms_db = 20 / math.log(10) * math.sqrt(np.mean(r ** 2))
+    return {"kin": float(p[0] * scale[0]), "kout": float(p[1] * scale[1]),
+            "fzs_hz": math.exp(p[2]), "fps_hz": math.exp(p[3]), "fit_rms_db": rms_db}
 
 
 def band_error_db(frequency, model, measured, band):

@@ -7,7 +7,7 @@
 module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
     inout VDD, VSS, INP, INN, OUT;
     electrical VDD, VSS, INP, INN, OUT;
-    electrical n1, n2;
+    electrical n1, n2, n3;
 
     parameter real a0      = 5000    from (1:inf);     // DC gain between the limits, V/V
     parameter real fp1     = 400     from (0:inf);     // dominant pole between the limits, Hz
@@ -24,7 +24,8 @@ module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
     parameter real vsup    = 1.2     from (0:inf);     // supply of the fit, V
     parameter real kin     = 0;                        // supply to input, V/V
     parameter real kout    = 0;                        // supply to output, V/V
-    parameter real fzs     = 1e15    from (0:inf);     // zero of the supply to output, Hz
+    parameter real fzs     = 1e15    from (0:inf);     // zero of the supply path to output, Hz
+    parameter real fps     = 1e15    from (0:inf);     // pole of the supply path to output, Hz
     parameter real rout    = 10      from (0:inf);     // output resistance, ohm
     parameter real ccm     = 0       from [0:inf);     // each input to VSS, F
     parameter real cdif    = 0;                        // input to input, F
@@ -66,9 +67,11 @@ module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
         // equations.
         I(n2) <+ V(n2) - V(n1) + ddt(V(n2) - (fp2 / fz) * V(n1)) / (2 * `M_PI * fp2);
 
-        // output, with the supply path kout (1 + s/wzs)
-        I(OUT) <+ (V(OUT) - (V(VSS) + vo0 + V(n2)
-                             + kout * (dvs + ddt(V(VDD, VSS)) / (2 * `M_PI * fzs)))) / rout;
+        // supply path to the output, (1 + s/wps) V(n3) = kout (1 + s/wzs) dvs
+        I(n3) <+ V(n3) - kout * dvs + ddt(V(n3) - kout * (fps / fzs) * dvs) / (2 * `M_PI * fps);
+
+        // output
+        I(OUT) <+ (V(OUT) - (V(VSS) + vo0 + V(n2) + V(n3))) / rout;
 
         // input pair capacitance
         I(INP, VSS) <+ ccm * ddt(V(INP, VSS));

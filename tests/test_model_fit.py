@@ -223,8 +223,7 @@ def test_supply_coupling_recovers_both_terms():
     per_kin = base + gain / (1 + BETA * gain)
     per_kout = base + 1 / (1 + BETA * gain)
     measured = base + (-9e-5) * (per_kin - base) + 0.52 * (per_kout - base)
-    found = fitting.supply_coupling(FREQUENCY, measured, base, {"kin": per_kin, "kout": per_kout},
-                                    (1e3, 1e7))
+    found = fitting.supply_coupling(FREQUENCY, measured, base, per_kin, per_kout, (1e3, 1e7))
     kin, kout = found["kin"], found["kout"]
     assert close(kin, -9e-5) and close(kout, 0.52)
     assert fitting.band_error_db(FREQUENCY, measured, measured, (1e3, 1e7)) == 0
@@ -233,71 +232,74 @@ def test_supply_coupling_recovers_both_terms():
 
 
 def supply_runs(gain):
-    """Base and one-term runs of a loop around gain, as the model bench makes them."""
-    s = 2j * math.pi * FREQUENCY
+    """Runs of a loop around gain as the model bench makes them: no supply
+    term, kin = 1, and a flat kout = 1."""
     closed = 1 / (1 + BETA * gain)
     base = 0.01 * closed
-    return base, {"kin": base + gain * closed, "kout": base + closed, "slope": base + s * closed}
+    return base, base + gain * closed, base + closed
 
 
-KIN, KOUT, FZS = -4.3e-5, 0.028, 3.9e6
+def supply_transfer(runs, kin, kout, fzs, fps):
+    base, per_kin, per_kout = runs
+    return (base + kin * (per_kin - base)
+            + kout * fitting.supply_shape(FREQUENCY, fzs, fps) * (per_kout - base))
 
 
-def test_supply_coupling_recovers_the_supply_zero():
-    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
-    base, runs = supply_runs(gain)
-    slope = KOUT / (2 * math.pi * FZS)
-    measured = base + sum(value * (runs[name] - base)
-                          for name, value in [("kin", KIN), ("kout", KOUT), ("slope", slope)])
-    found = fitting.supply_coupling(FREQUENCY, measured, base, runs, (1e3, 1e7))
+KIN, KOUT, FZS, FPS = -4.3e-5, 0.027, 2.3e6, 10.6e6
+SUPPLY_BAND = (1e3, 1e7)
+
+
+def test_supply_coupling_recovers_the_zero_and_pole():
+    runs = supply_runs(fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ))
+    measured = supply_transfer(runs, KIN, KOUT, FZS, FPS)
+    found = fitting.supply_coupling(FREQUENCY, measured, *runs, SUPPLY_BAND)
     assert close(found["kin"], KIN) and close(found["kout"], KOUT)
-    fzs = fitting.supply_zero(found["kout"], found["slope"])
-    assert close(fzs, FZS)
-    assert not close(fzs, 2 * FZS) and not close(fzs, FZS / 2)
+    assert close(found["fzs_hz"], FZS) and close(found["fps_hz"], FPS)
+    assert found["fit_rms_db"] < 0.01
+    assert not close(found["fzs_hz"], 2 * FZS) and not close(found["fps_hz"], FPS / 2)
 
 
-def test_supply_coupling_without_the_slope_misses_the_rise():
-    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
-    base, runs = supply_runs(gain)
-    measured = base + KOUT * (runs["kout"] - base) + KOUT / (2 * math.pi * FZS) * (runs["slope"] - base)
-    found = fitting.supply_coupling(FREQUENCY, measured, base,
-                                    {"kin": runs["kin"], "kout": runs["kout"]}, (1e3, 1e7))
-    model = base + found["kin"] * (runs["kin"] - base) + found["kout"] * (runs["kout"] - base)
-    assert fitting.band_error_db(FREQUENCY, model, measured, (1e3, 1e7)) > 3
+def test_supply_coupling_tells_zero_from_pole():
+    runs = supply_runs(fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ))
+    measured = supply_transfer(runs, KIN, KOUT, FPS, FZS)
+    found = fitting.supply_coupling(FREQUENCY, measured, *runs, SUPPLY_BAND)
+    assert close(found["fzs_hz"], FPS) and close(found["fps_hz"], FZS)
 
 
-def test_supply_zero_of_a_swapped_slope_fails():
-    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
-    base, runs = supply_runs(gain)
-    slope = KOUT / (2 * math.pi * FZS)
-    measured = base + KOUT * (runs["kout"] - base) - slope * (runs["slope"] - base)
-    found = fitting.supply_coupling(FREQUENCY, measured, base, runs, (1e3, 1e7))
-    assert close(found["slope"], -slope)
-    with pytest.raises(FitError, match="right half-plane"):
-        fitting.supply_zero(found["kout"], found["slope"])
+def test_a_flat_supply_path_misses_the_rise():
+    runs = supply_runs(fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ))
+    measured = supply_transfer(runs, KIN, KOUT, FZS, FPS)
+    flat = supply_transfer(runs, KIN, KOUT, 1.0, 1.0)
+    assert fitting.band_error_db(FREQUENCY, flat, measured, SUPPLY_BAND) > 3
 
 
-@pytest.mark.parametrize("kout, slope", [(0.028, 0.0), (0.0, 1e-9), (math.nan, 1e-9), (0.028, math.inf)])
-def test_supply_zero_needs_both_terms(kout, slope):
-    with pytest.raises(FitError):
-        fitting.supply_zero(kout, slope)
+def test_supply_coupling_cannot_follow_a_zero_in_the_right_half_plane():
+    runs = supply_runs(fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ))
+    measured = supply_transfer(runs, KIN, KOUT, -FZS, FPS)
+    found = fitting.supply_coupling(FREQUENCY, measured, *runs, SUPPLY_BAND)
+    assert found["fit_rms_db"] > 1
+    assert not close(found["fzs_hz"], FZS)
+
+
+def test_supply_coupling_with_a_negative_kout():
+    runs = supply_runs(fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ))
+    measured = supply_transfer(runs, KIN, -KOUT, FZS, FPS)
+    found = fitting.supply_coupling(FREQUENCY, measured, *runs, SUPPLY_BAND)
+    assert close(found["kout"], -KOUT) and close(found["fzs_hz"], FZS)
 
 
 def test_supply_coupling_rejects_missing_or_garbled_runs():
-    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
-    base, runs = supply_runs(gain)
-    measured = base + KOUT * (runs["kout"] - base)
-    with pytest.raises(FitError, match="no supply term"):
-        fitting.supply_coupling(FREQUENCY, measured, base, {}, (1e3, 1e7))
+    base, per_kin, per_kout = supply_runs(fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ))
+    measured = supply_transfer((base, per_kin, per_kout), KIN, KOUT, FZS, FPS)
     with pytest.raises(FitError, match="length"):
-        fitting.supply_coupling(FREQUENCY, measured, base, dict(runs, slope=runs["slope"][:-1]),
-                                (1e3, 1e7))
+        fitting.supply_coupling(FREQUENCY, measured, base, per_kin, per_kout[:-1], SUPPLY_BAND)
     with pytest.raises(FitError, match="NaN"):
-        fitting.supply_coupling(FREQUENCY, measured, base,
-                                dict(runs, slope=np.where(FREQUENCY > 1e6, np.nan, runs["slope"])),
-                                (1e3, 1e7))
+        fitting.supply_coupling(FREQUENCY, measured, base, per_kin,
+                                np.where(FREQUENCY > 1e6, np.nan, per_kout), SUPPLY_BAND)
+    with pytest.raises(FitError, match="reach"):
+        fitting.supply_coupling(FREQUENCY, measured, base, per_kin, base, SUPPLY_BAND)
     with pytest.raises(FitError, match="alike"):
-        fitting.supply_coupling(FREQUENCY, measured, base, dict(runs, slope=runs["kout"]), (1e3, 1e7))
+        fitting.supply_coupling(FREQUENCY, measured, base, per_kout, per_kout, SUPPLY_BAND)
 
 
 def test_worst_band_error_in_either_order():
@@ -316,7 +318,7 @@ def test_worst_band_error_in_either_order():
 def test_supply_coupling_needs_the_whole_band():
     ones = np.ones_like(FREQUENCY, dtype=complex)
     with pytest.raises(FitError, match="band"):
-        fitting.supply_coupling(FREQUENCY, ones, ones, {"kin": 2 * ones, "kout": 3 * ones}, (1e3, 1e10))
+        fitting.supply_coupling(FREQUENCY, ones, ones, 2 * ones, 3 * ones, (1e3, 1e10))
     with pytest.raises(FitError, match="band"):
         fitting.band_error_db(FREQUENCY, ones, ones, (0.1, 1e7))
     with pytest.raises(FitError, match="length"):

@@ -25,7 +25,7 @@ TOLERANCE = 1e-3                   # relative, on every response
 PARAMETERS = {
     "a0": 1e4, "fp1": 400.0, "fp2": 11.6e6, "fz": 5.8e6, "sr_rise": 2e6, "sr_fall": 2e6,
     "vos": 0.0, "vo0": 0.5, "dhi": 0.02, "dlo": 0.0, "shi": 1e-3, "slo": 1e-3, "vsup": 1.2,
-    "kin": -4e-5, "kout": 0.03, "fzs": 4e6, "rout": 10.0, "ccm": 0.1e-12, "cdif": 0.15e-12,
+    "kin": -4e-5, "kout": 0.03, "fzs": 2.3e6, "fps": 10.6e6, "rout": 10.0, "ccm": 0.1e-12, "cdif": 0.15e-12,
 }
 INPUT_DC = 0.3
 
@@ -104,11 +104,11 @@ def test_open_loop_is_two_poles_and_the_zero(responses):
     assert relative_error(data["gain"], two_poles) > 0.1
 
 
-def test_supply_reaches_the_input_and_the_output_through_its_zero(responses):
+def test_supply_reaches_the_input_and_the_output_through_its_shape(responses):
     frequency, data = responses
     p = PARAMETERS
-    s = 2j * math.pi * frequency
-    expected = p["kin"] * open_loop(frequency) + p["kout"] * (1 + s / (2 * math.pi * p["fzs"]))
+    expected = (p["kin"] * open_loop(frequency)
+                + p["kout"] * fitting.supply_shape(frequency, p["fzs"], p["fps"]))
     assert relative_error(data["supply"], expected) < TOLERANCE
 
 
