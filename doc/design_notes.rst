@@ -388,3 +388,72 @@ Fix: every make target that runs a bench depends on the GDS and the model
 that its configuration needs, `make transfer` passes `--samples 0`, and
 .ci/run runs `make setup transfer` on its clean checkout before anything
 else is built.
+
+24 Two poles cannot follow the compensation to CN
+=================================================
+
+With the compensation on CN alone the model bench stopped at its
+open-loop fit, which was 0.68, 0.73 and 0.60 dB RMS off its band at
+typical, slow_cold and fast_hot against a bound of 0.5 dB (model bench,
+signoff sim on the extracted blocks). Compensation to the cascode node
+puts a left-half-plane zero near the crossover, and the open-loop phase
+climbs back from -89 deg at 100 kHz to -70 deg at 10 MHz at typical.
+
+Fix: the model has two poles and a zero, (1 + s/wp2) V(n2) = (1 + s/wz)
+V(n1), fitted over the same band with the same bound. The fit is now 0.064,
+0.046 and 0.087 dB RMS, with the zero at 5.8, 5.0 and 6.6 MHz and the second
+pole near 11.5 MHz.
+
+25 Flat supply terms miss the rising rejection
+==============================================
+
+With constant kin and kout the model's supply coupling was 10.0 dB off the
+transistors at typical (model bench, after the fix of note 24). The
+rejection now rises from about -85 dB at 1 kHz, kout fell from 0.51 to
+0.028, and the transistors' coupling to the output grows above about 2 MHz.
+A zero alone in the supply path, kout (1 + s/wzs), brought the error to
+2.07, 2.02 and 2.26 dB but read 1 to 2 dB low from 2 to 10 MHz, and under
+supply noise the model gave 0.95 mV RMS against the transistors' 1.14 mV.
+
+Fix: the supply path to the output has a zero and a pole, (1 + s/wps)
+V(n3) = kout (1 + s/wzs) (VDD - vsup). The error is 0.89, 1.84 and 0.89 dB
+against the bound of 3 dB, and the model differs from the transistors by
+0.084 mV RMS under supply noise at typical (make supply-noise). The
+1.84 dB at slow_cold lies at 1 kHz and SENSE_P = 0.5 V, where the DC
+coupling depends on the level.
+
+26 OpenVAF dropped the input capacitance between the inputs
+===========================================================
+
+With the zero first written as two ddt terms, the compiled model's AC
+matrix had no cdif entries in the INN column. An AC source on INN alone
+drove no current into INP, and INN read 0.123 pF (ccm alone) where 0.246 pF
+was expected. The model then settled 17.9 % away from the transistors at
+typical. The defect depends on the exact source, since the same two-ddt line
+compiled correctly once the supply term was added.
+
+Fix: both derivatives are taken in one ddt, which brought typical to
+5.8 %. tests/test_model_va.py compiles the model with OpenVAF and holds its
+open-loop, supply and input responses to the equations, and it fails on the
+defective source.
+
+27 Large steps settle apart from the model
+==========================================
+
+The model now settles 5.8, 9.1 and 13.6 % away from the transistors at
+typical, slow_cold and fast_hot, against 0.9 to 2.8 % with the earlier
+compensation (model bench, signoff sim on the extracted blocks). The 15 %
+of model_settling still holds, with 1.4 % to spare at fast_hot. The 0.1 V
+step agrees within 0.6 % at typical and slow_cold and 3.5 % at fast_hot,
+and the closed loop from SENSE_P agrees within 0.05 dB up to 5 MHz at
+typical, so the gap lies in the move from slewing into linear settling. In
+the transistors GP stays about 73 mV below its start from 30 to 70 ns of a
+rising edge and recovers over about 200 ns, which the model's single slew
+limit before the zero does not reproduce.
+
+A complex pole pair fitted over the same band (29 MHz, Q of 3.2) moved the
+errors to 9.5, 11.2 and 7.6 %, and an input coupling term with the
+transistors' unsymmetrical input capacitance left typical at 5.8 %, so
+neither was kept. Fitting the slew rates to the settling time itself would
+make the comparison circular, and was not done. This stays open as a
+weakness of the model, not of the circuit.
