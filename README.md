@@ -134,7 +134,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, K
     make setup transfer     # the transfer bench at typical, with its figures, no mismatch samples
     make setup test         # the tests of the measurement code and benches
 
-`make layout` builds the GDS of the drawn blocks and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25, before the `make setup transfer` step was added, on a fresh clone with `../shared` beside it and an empty HOME, took 395 s on an 8-core machine, of which the spec item of lantern_sense took 286 s, and exited 0: SIGNOFF PASS for lantern_sense with 3 of 3 planted faults caught, SIGNOFF PASS for the five blocks, and `signoff/pending` empty. An earlier run the same day, before the model, took 351 s.
+`make layout` builds the GDS of the drawn blocks and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25, on a fresh clone with nothing beside it, an empty HOME and CI=true, took 254 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout, 295 tests passed, the own rule measure passed on all five GDS, SIGNOFF PASS for lantern_sense (14 of 14 rows, 3 of 3 planted faults caught) and for the five blocks, and `signoff/pending` listed the assembly and the power-down mode. With nothing beside the clone there is no locked copy to compare, so the lock check read N/A there; the sign-off run in the working tree, with the locked limits beside it, passed the lock check.
 
 ## 6 Benches
 
