@@ -7,16 +7,16 @@
 .include ../ip/ls_amplifier.spice
 
 * ---- supply step
-.param lead  = 1u
-.param dwell = 4u
-.param rise  = {edge}
-.param low   = {vdd-supply_step}
+.param before = 1u
+.param dwell  = 4u
+.param rise   = {edge}
+.param low    = {vdd-supply_step}
 
 Vdd VDD 0 dc {vdd} pwl(
-+ 0                 {vdd}   {lead}            {vdd}
-+ {lead+rise}       {low}   {lead+dwell}      {low}
-+ {lead+dwell+rise} {vdd} )
-.csparam stop = {lead+2*dwell}
++ 0                   {vdd}   {before}            {vdd}
++ {before+rise}       {low}   {before+dwell}      {low}
++ {before+dwell+rise} {vdd} )
+.csparam stop = {before+2*dwell}
 
 * sources and load
 Vsp sp 0 {sense}

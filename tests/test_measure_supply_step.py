@@ -10,7 +10,7 @@ import pytest
 from measure import supply_step, wrdata
 
 STEP = 1e-9
-LEAD = 1e-6
+BEFORE = 1e-6
 DWELL = 4e-6
 BAND = 1e-3
 VDD = 1.2
@@ -28,12 +28,12 @@ def record(kicks, taus, shifts=(0.0, 0.0), order=(-1, 1)):
     Every kick peaks on the first sample after its edge, and OUT then decays
     to OUT plus the shift of that dwell.
     """
-    time = np.arange(0, LEAD + 2 * DWELL + STEP / 2, STEP)
+    time = np.arange(0, BEFORE + 2 * DWELL + STEP / 2, STEP)
     vdd = np.full_like(time, VDD)
     out = np.full_like(time, OUT)
     level = VDD
     for number, (sign, kick, tau, shift) in enumerate(zip(order, kicks, taus, shifts)):
-        edge = LEAD + number * DWELL
+        edge = BEFORE + number * DWELL
         after = time > edge + STEP / 2
         level += sign * SUPPLY_STEP
         vdd[after] = level
@@ -60,10 +60,10 @@ def test_known_edges():
     assert result["up_mv"] == pytest.approx(45.0, rel=1e-3)
     assert result["down_recover_us"] == pytest.approx(recovery_us(-0.040, 0.3e-6), rel=1e-3)
     assert result["up_recover_us"] == pytest.approx(recovery_us(0.045, 0.2e-6), rel=1e-3)
-    assert result["down_edge_us"] == pytest.approx(LEAD * 1e6, abs=2e-3)
-    assert result["up_edge_us"] == pytest.approx((LEAD + DWELL) * 1e6, abs=2e-3)
-    assert result["down_end_us"] == pytest.approx((LEAD + DWELL) * 1e6, abs=2e-3)
-    assert result["up_end_us"] == pytest.approx((LEAD + 2 * DWELL) * 1e6, abs=2e-3)
+    assert result["down_edge_us"] == pytest.approx(BEFORE * 1e6, abs=2e-3)
+    assert result["up_edge_us"] == pytest.approx((BEFORE + DWELL) * 1e6, abs=2e-3)
+    assert result["down_end_us"] == pytest.approx((BEFORE + DWELL) * 1e6, abs=2e-3)
+    assert result["up_end_us"] == pytest.approx((BEFORE + 2 * DWELL) * 1e6, abs=2e-3)
     assert "down_note" not in result and "up_note" not in result
 
 
@@ -76,8 +76,8 @@ def test_excursion_from_end_of_own_dwell():
 
 
 @pytest.mark.parametrize("kicks, taus, worst, edge_us", [
-    ((-0.046, 0.042), (0.2e-6, 0.4e-6), "down", LEAD * 1e6),
-    ((-0.042, 0.046), (0.4e-6, 0.2e-6), "up", (LEAD + DWELL) * 1e6),
+    ((-0.046, 0.042), (0.2e-6, 0.4e-6), "down", BEFORE * 1e6),
+    ((-0.042, 0.046), (0.4e-6, 0.2e-6), "up", (BEFORE + DWELL) * 1e6),
 ])
 def test_worse_edge_either_way(kicks, taus, worst, edge_us):
     # The edge of the larger excursion recovers faster, so recover_us must
@@ -109,24 +109,24 @@ def test_up_first_keeps_names():
     result = run((0.045, -0.040), (0.2e-6, 0.3e-6), order=(1, -1))
     assert list(result)[:4] == ["up_mv", "up_recover_us", "up_edge_us", "up_end_us"]
     assert result["up_mv"] == pytest.approx(45.0, rel=1e-3)
-    assert result["up_edge_us"] == pytest.approx(LEAD * 1e6, abs=2e-3)
+    assert result["up_edge_us"] == pytest.approx(BEFORE * 1e6, abs=2e-3)
     assert result["down_mv"] == pytest.approx(40.0, rel=1e-3)
-    assert result["down_edge_us"] == pytest.approx((LEAD + DWELL) * 1e6, abs=2e-3)
+    assert result["down_edge_us"] == pytest.approx((BEFORE + DWELL) * 1e6, abs=2e-3)
 
 
 def test_ramped_edge_is_timed_from_its_start():
     time, out, vdd = record((-0.040, 0.045), (0.3e-6, 0.2e-6))
-    ramp = np.interp(time, [0, LEAD, LEAD + 10e-9, LEAD + DWELL, LEAD + DWELL + 10e-9, 1],
+    ramp = np.interp(time, [0, BEFORE, BEFORE + 10e-9, BEFORE + DWELL, BEFORE + DWELL + 10e-9, 1],
                      [VDD, VDD, VDD - SUPPLY_STEP, VDD - SUPPLY_STEP, VDD, VDD])
     result = dict(supply_step.supply_step(time, out, ramp))
-    assert result["down_edge_us"] == pytest.approx(LEAD * 1e6, abs=2e-3)
-    assert result["up_edge_us"] == pytest.approx((LEAD + DWELL) * 1e6, abs=2e-3)
+    assert result["down_edge_us"] == pytest.approx(BEFORE * 1e6, abs=2e-3)
+    assert result["up_edge_us"] == pytest.approx((BEFORE + DWELL) * 1e6, abs=2e-3)
 
 
 def test_late_excursion_is_flagged():
     # A 2 mV bump 3.7 us into the 4 us dwell falls in its last tenth
     time, out, vdd = record((-0.040, 0.045), (0.3e-6, 0.2e-6))
-    out[(time > LEAD + 3.7e-6) & (time < LEAD + 3.75e-6)] += 2e-3
+    out[(time > BEFORE + 3.7e-6) & (time < BEFORE + 3.75e-6)] += 2e-3
     result = dict(supply_step.supply_step(time, out, vdd))
     assert result["down_recover_us"] == pytest.approx(DWELL * 1e6, abs=2e-3)
     assert result["recover_us"] == result["down_recover_us"]
@@ -165,7 +165,7 @@ def test_two_edges_of_one_direction_raise(order, message):
 
 def test_single_edge_raises():
     time, out, vdd = record((-0.040, 0.045), (0.3e-6, 0.2e-6))
-    vdd[time > LEAD + DWELL / 2] = VDD - SUPPLY_STEP
+    vdd[time > BEFORE + DWELL / 2] = VDD - SUPPLY_STEP
     with pytest.raises(wrdata.DataError, match="found down$"):
         supply_step.supply_step(time, out, vdd)
 
