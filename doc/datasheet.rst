@@ -322,6 +322,11 @@ same run unless stated.
      - 11.6 MHz, 4.9, 11.0 deg
      - 12.9 MHz, 3.4, 15.5 deg
      - A, extracted (loop bench)
+   * - Gain margin and its frequency, worse of SENSE_P = 0.5 and 1.1 V
+     - 13.8 dB, 24.7 MHz
+     - 13.0 dB, 23.2 MHz
+     - 14.3 dB, 26.2 MHz
+     - loop bench by signoff sim after run A, extracted
    * - Input offset at SENSE_P = 0.8 V, no mismatch
      - -29 uV
      - -22 uV

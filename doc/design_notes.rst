@@ -354,8 +354,10 @@ The phase margin that the loop bench reads includes this lag and is
 and INP to VSS in a copy of the fast_hot loop deck cost 3.5 deg for every
 100 fF (75.5, 72.3 and 66.7 deg with 100, 200 and 400 fF), so the INP and
 INN wiring of an assembly can take about 400 fF before the margin comes
-near 65 deg. The matched capacitors across R2 and R4 that would cancel the
-pole are not built. The ratio stays a printed figure of the loop bench, and
+near 65 deg. The loop gain also shows a resonance near 30 MHz, and the
+gain margin at the first lag of 180 deg is 13.0 dB at slow_cold and 13.8
+and 14.3 dB at typical and fast_hot (loop bench, signoff sim). The matched
+capacitors across R2 and R4 that would cancel the pole are not built. The ratio stays a printed figure of the loop bench, and
 the phase_margin row judges its effect.
 
 22 Tail fault hidden by the faster loop

@@ -64,6 +64,16 @@ def margin(frequency, gain):
         log_lag135 = interpolate(135.0, lag[j], lag[j + 1],
                                  log_frequency[j], log_frequency[j + 1])
         figures.append(("lag135_mhz", np.exp(log_lag135) / 1e6))
+
+    # Gain margin at the first lag of 180 degrees above the crossover
+    beyond = np.nonzero((lag >= 180.0) & (log_frequency > log_crossing))[0]
+    if len(beyond) > 0:
+        j = beyond[0] - 1
+        log_lag180 = interpolate(180.0, lag[j], lag[j + 1], log_frequency[j], log_frequency[j + 1])
+        magnitude180 = interpolate(log_lag180, log_frequency[j], log_frequency[j + 1],
+                                   log_magnitude[j], log_magnitude[j + 1])
+        figures += [("gain_margin_db", -20 * magnitude180 / np.log(10)),
+                    ("lag180_mhz", np.exp(log_lag180) / 1e6)]
     return figures
 
 

@@ -87,6 +87,39 @@ def lag135_frequency(f2):
     return low
 
 
+def three_pole(frequency, a0, f2, f3):
+    return two_pole(frequency, a0, f2) / (1 + 1j * frequency / f3)
+
+
+def three_pole_gain_margin(a0, f2, f3):
+    # Bisection in log frequency for a lag of 180 degrees
+    low, high = F1, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        lag = sum(math.degrees(math.atan(middle / f)) for f in (F1, f2, f3))
+        low, high = (middle, high) if lag < 180 else (low, middle)
+    return -20 * math.log10(abs(three_pole(low, a0, f2, f3))), low
+
+
+@pytest.mark.parametrize("f3", [5e6, 20e6])
+@pytest.mark.parametrize("ratio", [0.01, 1.0, 30.0])
+def test_gain_margin_of_three_poles(f3, ratio):
+    expected, frequency = three_pole_gain_margin(A0, 1.5e6, f3)
+    result = figures(three_pole(FREQUENCY, A0, 1.5e6, f3), ratio)
+    assert result["gain_margin_db"] == pytest.approx(expected, abs=0.1)
+    assert result["lag180_mhz"] == pytest.approx(frequency / 1e6, rel=0.01)
+
+
+def test_gain_margin_follows_the_gain():
+    single = figures(three_pole(FREQUENCY, A0, 1.5e6, 20e6))
+    double = figures(three_pole(FREQUENCY, 2 * A0, 1.5e6, 20e6))
+    assert single["gain_margin_db"] - double["gain_margin_db"] == pytest.approx(6.02, abs=0.1)
+
+
+def test_gain_margin_absent_on_two_poles():
+    assert "gain_margin_db" not in figures(two_pole(FREQUENCY, A0, 1.5e6))
+
+
 def test_lag135_absent_on_single_pole():
     result = figures(A0 / (1 + 1j * FREQUENCY / F1))
     assert "lag135_mhz" not in result

@@ -82,6 +82,7 @@ Further figures from the sign-off run are listed below; the saturation margins c
 | loop crossover, SENSE_P = 0.5 V | 2.99 MHz | 2.38 MHz | 3.83 MHz | loop |
 | phase lag of 135 deg (output pole estimate) | 14.0 MHz | 13.8 MHz | 13.9 MHz | loop |
 | feedback pole at INN, and its ratio to the crossover | 12.3 MHz, 4.1 | 11.6 MHz, 4.9 | 12.9 MHz, 3.4 | loop |
+| gain margin, worse of SENSE_P = 0.5 and 1.1 V, and its frequency | 13.8 dB, 24.7 MHz | 13.0 dB, 23.2 MHz | 14.3 dB, 26.2 MHz | loop (signoff sim after the sign-off run) |
 | least saturation margin, SENSE_P = 0.5 and 1.1 V | 29.5 mV (PMOS source) | 22.9 mV (tail) | 24.7 mV (PMOS cascode) | margins |
 | input offset sigma, 40 samples | | 1.0 mV | | transfer |
 
@@ -144,7 +145,7 @@ Every bench of the IP is a plain ngspice deck under `benches/`. The sources reac
 |---|---|---|
 | transfer | error_mv, within | seven-level staircase of SENSE_P, repeated with SENSE_N at 0, +50 and -50 mV; OUT read at the end of each level by `measure.transfer` |
 | aol | gain_db | OUT / (INP - INN) with the AC signal on SENSE_N |
-| loop | pm_deg, crossover_mhz, lag135_mhz, inn_pole_mhz | double injection between the amplifier output and the node of R4 and the load, `measure.loop`, which also reads the feedback pole at INN from v(INN)/v(OUT) and its ratio to the crossover |
+| loop | pm_deg, crossover_mhz, lag135_mhz, gain_margin_db, inn_pole_mhz | double injection between the amplifier output and the node of R4 and the load, `measure.loop`, which also reads the gain margin at the first lag of 180 deg and the feedback pole at INN from v(INN)/v(OUT) with its ratio to the crossover |
 | settle | settle_us | 0.5 V steps at SENSE_P, up and down from 0.5 V and from 0.6 V, every edge timed by `measure.settle` |
 | margins | margin_min_mv | `measure.margins` finds the cascodes, sinks, sources and floating sources in the simulated netlist by model, gate and terminals, and prints VDS - VDSAT of each at SENSE_P = 0.5 and 1.1 V |
 | psrr | rejection_db, at_hz | AC on VDD, read at ripple_freq (1 kHz in the row), SENSE_P = 0.5 and 1.1 V |
