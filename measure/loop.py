@@ -22,6 +22,17 @@ def interpolate(x, x0, x1, y0, y1):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+def first_pass(past, values, level, log_frequency):
+    """Return (k, log frequency) where values reach level between points k
+    and k + 1, k + 1 being the first point at which past holds; None where
+    it never holds."""
+    found = np.nonzero(past)[0]
+    if len(found) == 0:
+        return None
+    k = found[0] - 1
+    return k, interpolate(level, values[k], values[k + 1], log_frequency[k], log_frequency[k + 1])
+
+
 def margin(frequency, gain):
     if len(frequency) < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise DataError("frequency must be positive and rising, with two points or more")
@@ -41,13 +52,11 @@ def margin(frequency, gain):
     log_frequency = np.log(frequency)
 
     # Unity-gain crossing
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
-        raise DataError("|T| never falls below 1")
-    k = below[0] - 1
     log_magnitude = np.log(magnitude)
-    log_crossing = interpolate(0.0, log_magnitude[k], log_magnitude[k + 1],
-                               log_frequency[k], log_frequency[k + 1])
+    unity = first_pass(magnitude < 1, log_magnitude, 0.0, log_frequency)
+    if unity is None:
+        raise DataError("|T| never falls below 1")
+    k, log_crossing = unity
     crossing_lag = interpolate(log_crossing, log_frequency[k], log_frequency[k + 1],
                                lag[k], lag[k + 1])
 
@@ -58,18 +67,14 @@ def margin(frequency, gain):
     ]
 
     # Lag of 135 degrees
-    beyond = np.nonzero(lag >= 135.0)[0]
-    if len(beyond) > 0:
-        j = beyond[0] - 1
-        log_lag135 = interpolate(135.0, lag[j], lag[j + 1],
-                                 log_frequency[j], log_frequency[j + 1])
-        figures.append(("lag135_mhz", np.exp(log_lag135) / 1e6))
+    lag135 = first_pass(lag >= 135.0, lag, 135.0, log_frequency)
+    if lag135 is not None:
+        figures.append(("lag135_mhz", np.exp(lag135[1]) / 1e6))
 
     # Gain margin at the first lag of 180 degrees above the crossover
-    beyond = np.nonzero((lag >= 180.0) & (log_frequency > log_crossing))[0]
-    if len(beyond) > 0:
-        j = beyond[0] - 1
-        log_lag180 = interpolate(180.0, lag[j], lag[j + 1], log_frequency[j], log_frequency[j + 1])
+    lag180 = first_pass((lag >= 180.0) & (log_frequency > log_crossing), lag, 180.0, log_frequency)
+    if lag180 is not None:
+        j, log_lag180 = lag180
         magnitude180 = interpolate(log_lag180, log_frequency[j], log_frequency[j + 1],
                                    log_magnitude[j], log_magnitude[j + 1])
         figures += [("gain_margin_db", -20 * magnitude180 / np.log(10)),
@@ -86,13 +91,11 @@ def feedback_pole(frequency, feedback, crossover_hz):
     magnitude = np.abs(relative)
     log_frequency = np.log(frequency)
 
-    below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
-    if len(below) == 0:
+    pole = first_pass(magnitude < 1 / np.sqrt(2), np.log(magnitude), np.log(1 / np.sqrt(2)),
+                      log_frequency)
+    if pole is None:
         raise DataError("the feedback never falls by 3 dB within the sweep")
-    k = below[0] - 1
-    log_magnitude = np.log(magnitude)
-    log_pole = interpolate(np.log(1 / np.sqrt(2)), log_magnitude[k], log_magnitude[k + 1],
-                           log_frequency[k], log_frequency[k + 1])
+    log_pole = pole[1]
 
     lag = -np.degrees(np.unwrap(np.angle(relative)))
     crossover_lag = np.interp(np.log(crossover_hz), log_frequency, lag)
