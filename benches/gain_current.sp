@@ -14,10 +14,11 @@ Vdd      vdd 0        {vdd}
 Vsupgain vdd vdd_gain 0
 
 * blocks
-Xref  vdd      0 pbias ls_reference
-Xbias vdd      0 pbias vp1 vp2 vn2 vn1 vpf vnf ls_bias
+Ren   vdd      en {rsource}
+Xref  vdd      0 en pbias enable disable ls_reference
+Xbias vdd      0 pbias enable disable vp1 vp2 vn2 vn1 vpf vnf ls_bias
 Xgain vdd_gain 0 inp inn vp1 vp2 vn2 vn1 vpf vnf gp gn cp cn ls_gain
-Xout  vdd      0 vpf vnf gp gn cn out ls_output
+Xout  vdd      0 enable disable vpf vnf gp gn cn out ls_output
 Xnet  sense_p sense_n vref out inp inn 0 ls_network
 
 * sources and load

@@ -18,7 +18,8 @@ Rvrl vrl  vrefl    {rsource}
 Vddl vddl 0 {vdd}
 Rll  outl 0 {rload}
 Cll  outl 0 {cload}
-Xdutl vddl 0 sense_pl sense_nl vrefl outl lantern_sense
+Renl vddl enl {rsource}
+Xdutl vddl 0 sense_pl sense_nl vrefl outl enl lantern_sense
 
 * copy at SENSE_P = 1.1 V
 Vsph sph 0 1.1
@@ -30,14 +31,15 @@ Rvrh vrh  vrefh    {rsource}
 Vddh vddh 0 {vdd}
 Rlh  outh 0 {rload}
 Clh  outh 0 {cload}
-Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
+Renh vddh enh {rsource}
+Xduth vddh 0 sense_ph sense_nh vrefh outh enh lantern_sense
 
 * reference current, read on a replica of XR1 in ls_reference: a unity
 * VCVS copies the labelled degeneration node onto a kit rppd of the same
 * geometry, since an extracted netlist renumbers the devices
 Eiref iref_copy 0 xdutl.xamp.xref.degeneration 0 1
 Viref iref_copy iref_top 0
-Xiref iref_top 0 0 rppd w=2u l=94u b=0
+Xiref iref_top 0 0 rppd w=2u l=128u b=0
 
 .control
 set num_threads=1

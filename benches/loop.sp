@@ -18,7 +18,8 @@ Rspa spa  sense_pa {rsource}
 Rsna sna  sense_na {rsource}
 Rvra vra  vrefa    {rsource}
 Vdda vdda 0        {vdd}
-Xampa vdda 0 inpa inna aoa ls_amplifier
+Rena vdda ena     {rsource}
+Xampa vdda 0 inpa inna aoa ena ls_amplifier
 Xneta sense_pa sense_na vrefa noa inpa inna 0 ls_network
 Vinja noa aoa dc 0 ac 1
 Rla  noa  0        {rload}
@@ -32,7 +33,8 @@ Rspb spb  sense_pb {rsource}
 Rsnb snb  sense_nb {rsource}
 Rvrb vrb  vrefb    {rsource}
 Vddb vddb 0        {vdd}
-Xampb vddb 0 inpb innb aob ls_amplifier
+Renb vddb enb     {rsource}
+Xampb vddb 0 inpb innb aob enb ls_amplifier
 Xnetb sense_pb sense_nb vrefb nob inpb innb 0 ls_network
 Vinjb nob aob dc 0 ac 0
 Iinjb 0   nob dc 0 ac 1
@@ -44,7 +46,7 @@ Clb  nob  0        {cload}
 * geometry, since an extracted netlist renumbers the devices
 Eiref iref_copy 0 xampa.xref.degeneration 0 1
 Viref iref_copy iref_top 0
-Xiref iref_top 0 0 rppd w=2u l=94u b=0
+Xiref iref_top 0 0 rppd w=2u l=128u b=0
 
 .control
 set num_threads=1

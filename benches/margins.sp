@@ -19,7 +19,8 @@ Rvrl vrl  vrefl    {rsource}
 Vddl vddl 0 {vdd}
 Rll  outl 0 {rload}
 Cll  outl 0 {cload}
-Xdutl vddl 0 sense_pl sense_nl vrefl outl lantern_sense
+Renl vddl enl {rsource}
+Xdutl vddl 0 sense_pl sense_nl vrefl outl enl lantern_sense
 
 * copy at SENSE_P = 1.1 V
 Vsph sph 0 1.1
@@ -31,7 +32,8 @@ Rvrh vrh  vrefh    {rsource}
 Vddh vddh 0 {vdd}
 Rlh  outh 0 {rload}
 Clh  outh 0 {cload}
-Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
+Renh vddh enh {rsource}
+Xduth vddh 0 sense_ph sense_nh vrefh outh enh lantern_sense
 
 .control
 set num_threads=1

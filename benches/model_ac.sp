@@ -19,7 +19,8 @@ Rspo spo  sense_po {rsource}
 Rsno sno  sense_no {rsource}
 Rvro vro  vrefo    {rsource}
 Vddo vddo 0        {vdd}
-Xampo vddo 0 inpo_a inno_a outo ls_amplifier
+Reno vddo eno     {rsource}
+Xampo vddo 0 inpo_a inno_a outo eno ls_amplifier
 Vipo inpo inpo_a 0
 Vino inno inno_a 0
 Xneto sense_po sense_no vrefo outo inpo inno 0 ls_network
@@ -34,7 +35,8 @@ Rvrl vro  vrefl    {rsource}
 Vddl vddl 0 dc {vdd} ac 1
 Rll  outl 0        {rload}
 Cll  outl 0        {cload}
-Xdutl vddl 0 sense_pl sense_nl vrefl outl lantern_sense
+Renl vddl enl {rsource}
+Xdutl vddl 0 sense_pl sense_nl vrefl outl enl lantern_sense
 
 Vspm spm 0 0.8
 Rspm spm  sense_pm {rsource}
@@ -43,7 +45,8 @@ Rvrm vro  vrefm    {rsource}
 Vddm vddm 0 dc {vdd} ac 1
 Rlm  outm 0        {rload}
 Clm  outm 0        {cload}
-Xdutm vddm 0 sense_pm sense_nm vrefm outm lantern_sense
+Renm vddm enm {rsource}
+Xdutm vddm 0 sense_pm sense_nm vrefm outm enm lantern_sense
 
 Vsph sph 0 1.1
 Rsph sph  sense_ph {rsource}
@@ -52,7 +55,8 @@ Rvrh vro  vrefh    {rsource}
 Vddh vddh 0 dc {vdd} ac 1
 Rlh  outh 0        {rload}
 Clh  outh 0        {cload}
-Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
+Renh vddh enh {rsource}
+Xduth vddh 0 sense_ph sense_nh vrefh outh enh lantern_sense
 
 .control
 set num_threads=1

@@ -9,7 +9,8 @@
 Vdd  VDD 0   {vdd}
 Vcm  cm  0   {(0.8 + 2*vref)/3}
 Vdif INP cm  0
-Xamp VDD 0 INP cm OUT ls_amplifier
+Ren  VDD EN  {rsource}
+Xamp VDD 0 INP cm OUT EN ls_amplifier
 Rl   OUT 0   {rload}
 Cl   OUT 0   {cload}
 

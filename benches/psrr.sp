@@ -16,7 +16,8 @@ Rvrl vrl  vrefl    {rsource}
 Vddl vddl 0 dc {vdd} ac 1
 Rll  outl 0 {rload}
 Cll  outl 0 {cload}
-Xdutl vddl 0 sense_pl sense_nl vrefl outl lantern_sense
+Renl vddl enl {rsource}
+Xdutl vddl 0 sense_pl sense_nl vrefl outl enl lantern_sense
 
 * copy at SENSE_P = 1.1 V
 Vsph sph 0 1.1
@@ -28,7 +29,8 @@ Rvrh vrh  vrefh    {rsource}
 Vddh vddh 0 dc {vdd} ac 1
 Rlh  outh 0 {rload}
 Clh  outh 0 {cload}
-Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
+Renh vddh enh {rsource}
+Xduth vddh 0 sense_ph sense_nh vrefh outh enh lantern_sense
 
 .csparam read_hz = {ripple_freq}
 
@@ -37,7 +39,7 @@ Xduth vddh 0 sense_ph sense_nh vrefh outh lantern_sense
 * geometry, since an extracted netlist renumbers the devices
 Eiref iref_copy 0 xdutl.xamp.xref.degeneration 0 1
 Viref iref_copy iref_top 0
-Xiref iref_top 0 0 rppd w=2u l=94u b=0
+Xiref iref_top 0 0 rppd w=2u l=128u b=0
 
 .control
 set num_threads=1

@@ -10,13 +10,14 @@
 
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-Xref  vdd 0 pbias ls_reference
-Xbias vdd 0 pbias vp1 vp2 vn2 vn1 vpf vnf ls_bias
+Ren   vdd en {rsource}
+Xref  vdd 0 en pbias enable disable ls_reference
+Xbias vdd 0 pbias enable disable vp1 vp2 vn2 vn1 vpf vnf ls_bias
 
 * replica of XR1
 Ecopy  copy 0 xref.degeneration 0 1
 Vmeter copy rtop 0
-Xcopy  rtop 0 0 rppd w=2u l=94u b=0
+Xcopy  rtop 0 0 rppd w=2u l=128u b=0
 
 .control
 set num_threads=1

@@ -33,8 +33,9 @@ Rvr vr   VREF    {rsource}
 Vdd VDD  0       {vdd}
 Rl  OUT  0       {rload}
 Cl  OUT  0       {cload}
+Ren VDD  EN      {rsource}
 
-Xdut VDD 0 SENSE_P SENSE_N VREF OUT lantern_sense
+Xdut VDD 0 SENSE_P SENSE_N VREF OUT EN lantern_sense
 * ---- end of step
 
 * reference current, read on a replica of XR1 in ls_reference: a unity
@@ -42,7 +43,7 @@ Xdut VDD 0 SENSE_P SENSE_N VREF OUT lantern_sense
 * geometry, since an extracted netlist renumbers the devices
 Eiref iref_copy 0 xdut.xamp.xref.degeneration 0 1
 Viref iref_copy iref_top 0
-Xiref iref_top 0 0 rppd w=2u l=94u b=0
+Xiref iref_top 0 0 rppd w=2u l=128u b=0
 
 .control
 set num_threads=1

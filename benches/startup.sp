@@ -21,10 +21,11 @@ Vsupref  vdd vdd_ref  0
 Vsupgain vdd vdd_gain 0
 Vsupout  vdd vdd_out  0
 
-Xref  vdd_ref  0 pbias ls_reference
-Xbias vdd      0 pbias vp1 vp2 vn2 vn1 vpf vnf ls_bias
+Ren   vdd      en {rsource}
+Xref  vdd_ref  0 en pbias enable disable ls_reference
+Xbias vdd      0 pbias enable disable vp1 vp2 vn2 vn1 vpf vnf ls_bias
 Xgain vdd_gain 0 inp inn vp1 vp2 vn2 vn1 vpf vnf gp gn cp cn ls_gain
-Xout  vdd_out  0 vpf vnf gp gn cn out ls_output
+Xout  vdd_out  0 enable disable vpf vnf gp gn cn out ls_output
 Xnet  sense_p sense_n vref out inp inn 0 ls_network
 
 * sources and load
@@ -40,7 +41,7 @@ Cl  out  0       {cload}
 * replica of XR1, the reference current
 Eiref iref_copy 0 xref.degeneration 0 1
 Viref iref_copy iref_top 0
-Xiref iref_top 0 0 rppd w=2u l=94u b=0
+Xiref iref_top 0 0 rppd w=2u l=128u b=0
 
 * replica of XMSU3, the start-up injection (junctions as drawn)
 Esud  su_d 0 pbias 0 1

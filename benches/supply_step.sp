@@ -27,15 +27,16 @@ Rsn sn   SENSE_N {rsource}
 Rvr vr   VREF    {rsource}
 Rl  OUT  0       {rload}
 Cl  OUT  0       {cload}
+Ren VDD  EN      {rsource}
 
-Xdut VDD 0 SENSE_P SENSE_N VREF OUT lantern_sense
+Xdut VDD 0 SENSE_P SENSE_N VREF OUT EN lantern_sense
 
 * reference current, read on a replica of XR1 in ls_reference: a unity
 * VCVS copies the labelled degeneration node onto a kit rppd of the same
 * geometry, since an extracted netlist renumbers the devices
 Eiref iref_copy 0 xdut.xamp.xref.degeneration 0 1
 Viref iref_copy iref_top 0
-Xiref iref_top 0 0 rppd w=2u l=94u b=0
+Xiref iref_top 0 0 rppd w=2u l=128u b=0
 
 .control
 set num_threads=1

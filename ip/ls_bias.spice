@@ -5,7 +5,7 @@
 * Circuit. Every branch is a scaled replica of the device it biases, so the
 * gate voltages follow the gain and output stages over the corners.
 
-.subckt ls_bias VDD VSS PBIAS VP1 VP2 VN2 VN1 VPF VNF
+.subckt ls_bias VDD VSS PBIAS ENABLE DISABLE VP1 VP2 VN2 VN1 VPF VNF
 
 * ============================================================================
 * Reference mirror
@@ -52,5 +52,18 @@ XN5    VPF   VN1   VSS   VSS  sg13_lv_nmos w=10u  l=2u          ; quarter of a s
 * ============================================================================
 XNF2   VNF   VNF   nf1   VSS  sg13_lv_nmos w=20u  l=0.5u ng=2   ; floating NMOS x 2
 XNF1   nf1   nf1   VSS   VSS  sg13_lv_nmos w=1.3u l=0.5u        ; one output NMOS finger, 10 uA
+
+* ============================================================================
+* Power-down switches
+* ============================================================================
+* Disabled, every gate line is pulled to the rail that turns its devices off.
+* Enabled at fast_hot, each switch leaks at most 0.16% of the least branch
+* current on its node (7.6 uA) and adds at most 0.54% to its capacitance.
+XSWP1  VP1   ENABLE  VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u  ; 0.3 nA, 0.4 fF of 873 fF
+XSWP2  VP2   ENABLE  VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u  ; 0.3 nA, 0.4 fF of 360 fF
+XSWPF  VPF   ENABLE  VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u  ; 0.3 nA, 0.4 fF of 100 fF
+XSWN1  VN1   DISABLE VSS   VSS  sg13_lv_nmos w=0.5u l=0.5u  ; 8 nA, 0.4 fF of 1381 fF
+XSWN2  VN2   DISABLE VSS   VSS  sg13_lv_nmos w=0.5u l=0.5u  ; 10 nA, 0.4 fF of 127 fF
+XSWNF  VNF   DISABLE VSS   VSS  sg13_lv_nmos w=0.5u l=0.5u  ; 12 nA, 0.4 fF of 75 fF
 
 .ends ls_bias

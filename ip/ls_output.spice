@@ -4,7 +4,7 @@
 * The floating source holds GP and GN apart so that the output devices carry
 * ten (PMOS) and six (NMOS) times the bias-stack currents with no load.
 
-.subckt ls_output VDD VSS VPF VNF GP GN CN OUT
+.subckt ls_output VDD VSS ENABLE DISABLE VPF VNF GP GN CN OUT
 
 * ============================================================================
 * Right floating source
@@ -29,5 +29,14 @@ XOUTN   OUT  GN  VSS  VSS  sg13_lv_nmos w=7.8u l=0.5u ng=6   ; each finger a cop
 * sits a VSG below VP2 and follows VDD.
 XCC1    OUT  CN  cap_cmim w=58u l=58u                        ; 5 pF
 XCC2    OUT  CN  cap_cmim w=58u l=58u                        ; 10 pF in all, 79 deg at fast_hot, 2 V/us with 20 uA
+
+* ============================================================================
+* Power-down switches
+* ============================================================================
+* Disabled, both output devices are held off and OUT is left to the network.
+* Enabled at fast_hot, each leaks under 0.2% of the 6 uA floating-source
+* current and adds under 1% to its node's capacitance.
+XSWGP   GP   ENABLE  VDD  VDD  sg13_lv_pmos w=0.5u l=0.5u      ; 0.3 nA, 0.4 fF of 240 fF
+XSWGN   GN   DISABLE VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u      ; 10 nA, 0.4 fF of 50 fF
 
 .ends ls_output

@@ -77,7 +77,7 @@ def model_card(parameters):
     """The ls_amplifier subcircuit as the Verilog-A model with these parameters."""
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     return (f".model ls_amplifier_fit ls_amplifier_model {values}\n"
-            ".subckt ls_amplifier VDD VSS INP INN OUT\n"
+            ".subckt ls_amplifier VDD VSS INP INN OUT EN\n"
             "Namp VDD VSS INP INN OUT ls_amplifier_fit\n"
             ".ends ls_amplifier\n")
 

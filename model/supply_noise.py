@@ -223,8 +223,8 @@ def check_card(text):
     """Raise unless text defines ls_amplifier as the Verilog-A model."""
     if not re.search(r"(?im)^\.model\s+\S+\s+ls_amplifier_model\s", text):
         raise SupplyNoiseError("the fitted card has no ls_amplifier_model line")
-    if not re.search(r"(?im)^\.subckt\s+ls_amplifier\s+VDD\s+VSS\s+INP\s+INN\s+OUT\s*$", text):
-        raise SupplyNoiseError("the fitted card defines no ls_amplifier VDD VSS INP INN OUT")
+    if not re.search(r"(?im)^\.subckt\s+ls_amplifier\s+VDD\s+VSS\s+INP\s+INN\s+OUT\s+EN\s*$", text):
+        raise SupplyNoiseError("the fitted card defines no ls_amplifier VDD VSS INP INN OUT EN")
     if not re.search(r"(?im)^\.ends\b", text):
         raise SupplyNoiseError("the fitted card's subcircuit has no end")
 
@@ -293,7 +293,8 @@ Rsn{tag} sn        sense_n{tag} {{rsource}}
 Rvr{tag} vr        vref{tag}    {{rsource}}
 Rl{tag}  out{tag}  0            {{rload}}
 Cl{tag}  out{tag}  0            {{cload}}
-Xdut{tag} VDD 0 sense_p{tag} sense_n{tag} vref{tag} out{tag} lantern_sense
+Ren{tag} VDD       en{tag}      {{rsource}}
+Xdut{tag} VDD 0 sense_p{tag} sense_n{tag} vref{tag} out{tag} en{tag} lantern_sense
 """
 
 

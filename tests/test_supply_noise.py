@@ -182,7 +182,7 @@ HEADER = """\
 
 CARD = """\
 .model ls_amplifier_fit ls_amplifier_model a0=12972 fp1=164.7
-.subckt ls_amplifier VDD VSS INP INN OUT
+.subckt ls_amplifier VDD VSS INP INN OUT EN
 Namp VDD VSS INP INN OUT ls_amplifier_fit
 .ends ls_amplifier
 """
