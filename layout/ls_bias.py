@@ -11,6 +11,7 @@ import kit
 MIRROR   = {"w": "4u",   "l": "2u"}
 SINK     = {"w": "10u",  "l": "2u"}
 CASCODE  = {"w": "10u",  "l": "0.5u"}
+SWITCH   = {"w": "0.5u", "l": "0.5u"}
 
 # Rows run from the top down. Each group of a row shares one tap rail, whose
 # net is the group's first item, and each device is (name, kind, size, drain,
@@ -19,54 +20,60 @@ CASCODE  = {"w": "10u",  "l": "0.5u"}
 ROWS = [
     ("mirror", [
         ("VDD", [
-            ("DUML", "pmos", MIRROR,                                 "VDD",  "VDD",   "VDD"),
-            ("XMU3", "pmos", MIRROR,                                 "VNF",  "PBIAS", "VDD"),
-            ("XMU1", "pmos", MIRROR,                                 "VN1",  "PBIAS", "VDD"),
-            ("XMU2", "pmos", MIRROR,                                 "VN2",  "PBIAS", "VDD"),
-            ("XMU4", "pmos", MIRROR,                                 "VNF",  "PBIAS", "VDD"),
-            ("DUMR", "pmos", MIRROR,                                 "VDD",  "VDD",   "VDD"),
+            ("DUML",  "pmos", MIRROR,                                     "VDD",  "VDD",     "VDD"),
+            ("XMU3",  "pmos", MIRROR,                                     "VNF",  "PBIAS",   "VDD"),
+            ("XMU1",  "pmos", MIRROR,                                     "VN1",  "PBIAS",   "VDD"),
+            ("XMU2",  "pmos", MIRROR,                                     "VN2",  "PBIAS",   "VDD"),
+            ("XMU4",  "pmos", MIRROR,                                     "VNF",  "PBIAS",   "VDD"),
+            ("DUMR",  "pmos", MIRROR,                                     "VDD",  "VDD",     "VDD"),
         ]),
     ]),
     ("sink", [
         ("VSS", [
-            ("XN1C", "nmos", CASCODE,                                "VN1",  "VN2",   "n1"),
-            ("XN1",  "nmos", SINK,                                   "n1",   "VN1",   "VSS"),
-            ("XN2",  "nmos", {"w": "0.6u", "l": "0.5u"},             "VN2",  "VN2",   "VSS"),
+            ("XN1C",  "nmos", CASCODE,                                    "VN1",  "VN2",     "n1"),
+            ("XN1",   "nmos", SINK,                                       "n1",   "VN1",     "VSS"),
+            ("XN2",   "nmos", {"w": "0.6u", "l": "0.5u"},                 "VN2",  "VN2",     "VSS"),
+            ("XSWN1", "nmos", SWITCH,                                     "VN1",  "DISABLE", "VSS"),
+            ("XSWN2", "nmos", SWITCH,                                     "VN2",  "DISABLE", "VSS"),
+            ("XSWNF", "nmos", SWITCH,                                     "VNF",  "DISABLE", "VSS"),
         ]),
     ]),
     ("source", [
         ("VSS", [
-            ("XN3C", "nmos", CASCODE,                                "VP1",  "VN2",   "n3"),
-            ("XN3",  "nmos", SINK,                                   "n3",   "VN1",   "VSS"),
-            ("XN4",  "nmos", SINK,                                   "n4",   "VN1",   "VSS"),
-            ("XN4C", "nmos", CASCODE,                                "VP2",  "VN2",   "n4"),
+            ("XN3C",  "nmos", CASCODE,                                    "VP1",  "VN2",     "n3"),
+            ("XN3",   "nmos", SINK,                                       "n3",   "VN1",     "VSS"),
+            ("XN4",   "nmos", SINK,                                       "n4",   "VN1",     "VSS"),
+            ("XN4C",  "nmos", CASCODE,                                    "VP2",  "VN2",     "n4"),
         ]),
         ("VDD", [
-            ("XP1",  "pmos", {"w": "30u", "l": "1u", "ng": 3},       "p1",   "VP1",   "VDD"),
-            ("XP1C", "pmos", CASCODE,                                "VP1",  "VP2",   "p1"),
-            ("XP2",  "pmos", {"w": "1u", "l": "0.5u"},               "VP2",  "VP2",   "VDD"),
+            ("XP1",   "pmos", {"w": "30u", "l": "1u", "ng": 3},           "p1",   "VP1",     "VDD"),
+            ("XP1C",  "pmos", CASCODE,                                    "VP1",  "VP2",     "p1"),
+            ("XP2",   "pmos", {"w": "1u", "l": "0.5u"},                   "VP2",  "VP2",     "VDD"),
         ]),
     ]),
     ("vpf", [
         ("VSS", [
-            ("XN5",  "nmos", SINK,                                   "VPF",  "VN1",   "VSS"),
+            ("XN5",   "nmos", SINK,                                       "VPF",  "VN1",     "VSS"),
         ]),
         ("pf1", [
-            ("XPF2", "pmos", CASCODE,                                "VPF",  "VPF",   "pf1"),
+            ("XPF2",  "pmos", CASCODE,                                    "VPF",  "VPF",     "pf1"),
         ]),
         ("VDD", [
-            ("XPF1", "pmos", {"w": "6.5u", "l": "0.5u"},             "pf1",  "pf1",   "VDD"),
+            ("XPF1",  "pmos", {"w": "6.5u", "l": "0.5u"},                 "pf1",  "pf1",     "VDD"),
+            ("XSWP1", "pmos", SWITCH,                                     "VP1",  "ENABLE",  "VDD"),
+            ("XSWP2", "pmos", SWITCH,                                     "VP2",  "ENABLE",  "VDD"),
+            ("XSWPF", "pmos", SWITCH,                                     "VPF",  "ENABLE",  "VDD"),
         ]),
     ]),
     ("vnf", [
         ("VSS", [
-            ("XNF2", "nmos", {"w": "20u", "l": "0.5u", "ng": 2},     "VNF",  "VNF",   "nf1"),
-            ("XNF1", "nmos", {"w": "1.3u", "l": "0.5u"},             "nf1",  "nf1",   "VSS"),
+            ("XNF2",  "nmos", {"w": "20u", "l": "0.5u", "ng": 2},         "VNF",  "VNF",     "nf1"),
+            ("XNF1",  "nmos", {"w": "1.3u", "l": "0.5u"},                 "nf1",  "nf1",     "VSS"),
         ]),
     ]),
 ]
 
-PORTS = ["VDD", "VSS", "PBIAS", "VP1", "VP2", "VN2", "VN1", "VPF", "VNF"]
+PORTS = ["VDD", "VSS", "PBIAS", "ENABLE", "DISABLE", "VP1", "VP2", "VN2", "VN1", "VPF", "VNF"]
 INNER = ["n1", "n3", "n4", "p1", "pf1", "nf1"]
 
 # ============================================================================
@@ -84,7 +91,9 @@ CHANNEL_GAP  = 1.0      # lowest active to first track
 ROW_GAP      = 1.4      # last track to next tap
 WELL_MARGIN  = 0.9
 RAIL_WIDTH   = 1.0
-BUS_X        = {"VN1": -3.0, "VN2": -2.2, "VNF": -1.4}
+# VN1, VN2 and VNF run down the left edge in Metal3, while VP1 and VP2 drop
+# straight from the source row to their switches in the vpf row.
+BUS_X        = {"VN1": -3.0, "VN2": -2.2, "VNF": -1.4, "VP1": 18.0, "VP2": 20.4}
 VSS_SPINE_X  = -5.0
 
 
@@ -191,17 +200,16 @@ def draw(path):
                 rails[rail_net].append((tap_left + 0.1, tap_right - 0.1, rail))
             widest = max(widest, tap_right)
 
-        # channel, bus nets run left to their Metal3 line
+        # channel, bus nets run on to their Metal3 line
         for net, xs in spans.items():
             y = track_y[net]
-            left = min(xs)
             if net in BUS_X:
-                left = BUS_X[net]
-                block.via("Metal2", "Metal3", left, y, 1, 1)
+                xs = xs + [BUS_X[net]]
+                block.via("Metal2", "Metal3", BUS_X[net], y, 1, 1)
                 bus_tracks.setdefault(net, []).append(y)
-            block.rect("Metal2", left - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
+            block.rect("Metal2", min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
             if (net in PORTS and net not in BUS_X) or net in INNER:
-                block.label("Metal2", net, left, y)
+                block.label("Metal2", net, min(xs), y)
         cursor = min(track_y.values()) - ROW_GAP
 
     # Metal3 bus, labelled on its topmost track

@@ -5,12 +5,13 @@ import sys
 
 import kit
 
-OUTP  = {"w": "65u",  "l": "0.5u", "ng": 10}
-OUTN  = {"w": "7.8u", "l": "0.5u", "ng": 6}
-FLOAT = {"w": "10u",  "l": "0.5u", "ng": 1}
-CMIM  = {"w": "58u",  "l": "58u"}
-PTAP  = {"w": "0.78u", "l": "0.78u"}
-NTAP  = {"w": "1u",   "l": "1u"}
+OUTP   = {"w": "65u",  "l": "0.5u", "ng": 10}
+OUTN   = {"w": "7.8u", "l": "0.5u", "ng": 6}
+FLOAT  = {"w": "10u",  "l": "0.5u", "ng": 1}
+SWITCH = {"w": "0.5u", "l": "0.5u", "ng": 1}
+CMIM   = {"w": "58u",  "l": "58u"}
+PTAP   = {"w": "0.78u", "l": "0.78u"}
+NTAP   = {"w": "1u",   "l": "1u"}
 
 FINGER_PITCH = 0.88
 STRIP_WIDTH  = 0.16
@@ -26,6 +27,12 @@ FLOATN_Y   = 43.0
 GP_TRACK   = 1.3
 GN_TRACK   = 2.7
 TRACK_HALF = 0.3
+
+# power-down switches, drains under their gate tracks
+SWGP_X     = GP_TRACK - 0.15
+SWGP_Y     = OUTP_Y - 1.0
+SWGN_X     = GN_TRACK - 1.03
+SWGN_Y     = OUTN_Y - 0.9
 
 # right-hand VSS column and OUT trunk
 VSS_COLUMN = DEVICE_X + 10.9
@@ -62,6 +69,14 @@ def gate_bar(block, x, y, width, fingers, metal_left=None, metal_right=None):
     return y + width + 0.38
 
 
+def switch_gate(block, x, y, net):
+    """Poly tab and contact above a one-finger switch, Metal1 out to the left edge."""
+    block.rect("GatPoly", x + 0.34, y + 0.5, x + 0.84, y + 1.12)
+    block.contact(x + 0.59, y + 0.95)
+    block.rect("Metal1", 0.0, y + 0.80, x + 0.74, y + 1.10)
+    block.label("Metal1", net, 0.3, y + 0.95)
+
+
 def draw(path):
     block = kit.Block("ls_output")
     columns = -(-CAP_UNITS // CAP_ROWS)
@@ -94,8 +109,8 @@ def draw(path):
     # ========================================================================
     x, y = DEVICE_X, OUTN_Y
     block.pcell("nmos", x, y, **OUTN)
-    bar_y = gate_bar(block, x, y, 1.3, 6, metal_left=GN_TRACK - TRACK_HALF)
-    block.via("Metal1", "Metal2", GN_TRACK, bar_y, columns=1, rows=2)
+    gn_row = gate_bar(block, x, y, 1.3, 6, metal_left=GN_TRACK - TRACK_HALF)
+    block.via("Metal1", "Metal2", GN_TRACK, gn_row, columns=1, rows=2)
     for index in range(0, 7, 2):
         block.rect("Metal1", x + strip_x(index), y - 1.2, x + strip_x(index) + STRIP_WIDTH, y)
     block.rect("Metal1", x - 0.3, y - 2.4, VSS_COLUMN + 1.0, y - 1.2)
@@ -131,6 +146,29 @@ def draw(path):
     block.rect("Metal1", x + 0.95, y - 1.2, x + 1.11, y)
     block.rect("Metal1", GN_TRACK - TRACK_HALF, y - 2.4, x + 1.5, y - 1.2)
     block.via("Metal1", "Metal2", GN_TRACK, y - 1.8, columns=1, rows=2)
+
+    # ========================================================================
+    # Power-down switches
+    # ========================================================================
+    # The PMOS shares the output PMOS well and VDD strap, its drain taking a
+    # via straight up into the GP track. The NMOS drain runs up into the GN
+    # via of the output NMOS gate bar, its source down to the VSS strap.
+    # The straps and the well neck are kept narrow where they pass under the
+    # GN track, so that they add little capacitance to GN.
+    x, y = SWGP_X, SWGP_Y
+    block.pcell("pmos", x, y, **SWITCH)
+    switch_gate(block, x, y, "ENABLE")
+    block.via("Metal1", "Metal2", GP_TRACK, y + 0.25, columns=1, rows=2)
+    block.rect("Metal1", x + 0.95, OUTP_Y - 1.5, DEVICE_X - 0.3, OUTP_Y - 1.2)
+    block.rect("Metal1", x + 0.95, OUTP_Y - 1.2, x + 1.11, y)
+    block.rect("NWell", x - 0.35, y - 0.35, DEVICE_X - 0.5, y + 0.85)
+
+    x, y = SWGN_X, SWGN_Y
+    block.pcell("nmos", x, y, **SWITCH)
+    switch_gate(block, x, y, "DISABLE")
+    block.rect("Metal1", x + 0.95, y + 0.5, x + 1.11, gn_row)
+    block.rect("Metal1", x + 0.07, OUTN_Y - 1.5, DEVICE_X - 0.3, OUTN_Y - 1.2)
+    block.rect("Metal1", x + 0.07, OUTN_Y - 1.2, x + 0.23, y)
 
     # ========================================================================
     # Gate tracks and OUT trunk

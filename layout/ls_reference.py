@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ls_reference.py    beta-multiplier reference with start-up
+# ls_reference.py    beta-multiplier reference, start-up and EN buffer
 # ----------------------------------------------------------------------------
 import sys
 
@@ -8,14 +8,24 @@ import kit
 # ============================================================================
 # Devices
 # ============================================================================
-NMOS_UNIT  = {"w": "16u",   "l": "2u",  "ng": 1}
-NMOS_PAIR  = {"w": "32u",   "l": "2u",  "ng": 2}
-PMOS_UNIT  = {"w": "4u",    "l": "2u",  "ng": 1}
-PMOS_PAIR  = {"w": "8u",    "l": "2u",  "ng": 2}
-PULL_UP    = {"w": "0.15u", "l": "50u", "ng": 1}
-HOLD       = {"w": "4u",    "l": "2u",  "ng": 1}
-INJECT     = {"w": "1u",    "l": "1u",  "ng": 1}
-RESISTOR   = {"w": "2u",    "l": "94u", "b": 0}
+NMOS_UNIT     = {"w": "4u",    "l": "2u",   "ng": 1}
+NMOS_PAIR     = {"w": "8u",    "l": "2u",   "ng": 2}
+PMOS_UNIT     = {"w": "4u",    "l": "2u",   "ng": 1}
+PMOS_PAIR     = {"w": "8u",    "l": "2u",   "ng": 2}
+PULL_UP       = {"w": "0.15u", "l": "50u",  "ng": 1}
+HOLD          = {"w": "4u",    "l": "2u",   "ng": 1}
+INJECT        = {"w": "1u",    "l": "1u",   "ng": 1}
+RESISTOR      = {"w": "2u",    "l": "128u", "b": 0}
+SWITCH        = {"w": "0.5u",  "l": "0.5u", "ng": 1}
+STARTUP_CLAMP = {"w": "0.15u", "l": "0.5u", "ng": 1}
+P_INPUT       = {"w": "0.15u", "l": "8u",   "ng": 1}
+P_INNER       = {"w": "0.15u", "l": "1u",   "ng": 1}
+P_FEEDBACK    = {"w": "0.15u", "l": "16u",  "ng": 1}
+N_INPUT       = {"w": "0.15u", "l": "30u",  "ng": 1}
+N_INNER       = {"w": "0.15u", "l": "1u",   "ng": 1}
+N_FEEDBACK    = {"w": "0.15u", "l": "24u",  "ng": 1}
+INVERTER_P    = {"w": "1u",    "l": "0.5u", "ng": 1}
+INVERTER_N    = {"w": "0.5u",  "l": "0.5u", "ng": 1}
 
 PTAP_SIDE  = 0.78
 NTAP_SIDE  = 1.0
@@ -24,29 +34,45 @@ NTAP_SIDE  = 1.0
 # Geometry, um
 # ============================================================================
 DEVICE_GAP   = 1.0      # active to active between PCells
-NMOS_HEIGHT  = 16.0
-PMOS_Y       = 21.5     # PMOS active bottom
+NMOS_HEIGHT  = 4.0
+PMOS_Y       = 7.0      # PMOS active bottom
 PMOS_HEIGHT  = 4.0
-NTAP_Y       = 26.7
-NBAR_Y       = 16.65    # nbias gate bar centre
-PBAR_Y       = 20.85    # PBIAS gate bar centre
+NTAP_Y       = 12.2
+NBAR_Y       = 4.65     # nbias gate bar centre
+PBAR_Y       = 6.35     # PBIAS gate bar centre
 DEGEN_Y      = -1.2     # degeneration Metal2 track
 PTAP_Y       = -2.8     # substrate tie row bottom
 RES_X        = 0.0
 RES_Y        = -4.0     # resistor top edge
-RES_LENGTH   = 94.0
+RES_LENGTH   = 128.0
 LEFT_TIE_X   = -2.0
-TIE_TOP      = 14.0
 HOLD_X       = 26.0     # XMSU1
-HOLD_Y       = 12.0
+HOLD_Y       = 0.0
 INJECT_X     = 30.0     # XMSU3
-INJECT_Y     = 15.0
-PULL_UP_X    = 29.0     # XMSU2
-PULL_UP_Y    = 23.2
-PULL_UP_TAB  = 45.0     # gate contact along the channel
-STARTUP_Y    = 11.2
+INJECT_Y     = 3.0
+STARTUP_Y    = -0.8
 WELL_MARGIN  = 0.9
-RIGHT_EDGE   = 95.2
+RIGHT_EDGE   = 129.2
+
+# strip rows right of the start-up, PMOS in one well above the NMOS
+NROW_Y       = 0.0
+PROW_Y       = 8.7
+PULL_UP_X    = 29.0     # XMSU2
+WELL_LEFT    = 25.0
+CLAMP_X      = 32.3     # XSWSU
+SWITCH_N_X   = 34.5     # XSWN
+SWITCH_N_Y   = 3.0
+SWITCH_P_Y   = 8.5      # XSWP and XINP active bottom
+N_FEEDBACK_X = 37.0     # XSN3, then XSN2 and XSN1
+P_INPUT_X    = 81.0     # XSP1, then XSP2 and XSP3
+INVERTER_X   = 111.5
+
+# Metal2 tracks and Metal1 lines of the EN buffer
+TRACKS       = {"DISABLE": 2.3, "EN": 3.3, "ENABLE": 10.0}
+DISABLE_Y    = TRACKS["DISABLE"]
+ENABLE_Y     = TRACKS["ENABLE"]
+SCHP_Y       = 9.6
+SCHN_Y       = -0.8
 
 
 def contact(block, x, y):
@@ -63,6 +89,50 @@ def mos(block, kind, size, x, y):
 
 def strip(block, x, y1, y2):
     block.rect("Metal1", x - 0.08, min(y1, y2), x + 0.08, max(y1, y2))
+
+
+def tap(block, taps, net, x, y1):
+    """Metal1 strip from y1 to the Metal2 track of net, with its via."""
+    strip(block, x, y1, TRACKS[net])
+    block.via("Metal1", "Metal2", x, TRACKS[net], 1, 1)
+    taps[net].append(x)
+
+
+def gate_tab(block, x, y, below):
+    """Poly tab and contact on the gate of a 0.15 um strip device at y; return the contact y."""
+    if below:
+        block.rect("GatPoly", x - 0.25, y - 0.9, x + 0.25, y)
+        pad_y = y - 0.65
+    else:
+        block.rect("GatPoly", x - 0.25, y + 0.3, x + 0.25, y + 1.2)
+        pad_y = y + 0.95
+    contact(block, x, pad_y)
+    return pad_y
+
+
+def strip_mos(block, taps, kind, size, x, y, gate):
+    """0.15 um wide MOS along x, gate tapped at its middle; return its end pads and the next free x."""
+    (left_end, right_end), ((left, right),) = mos(block, kind, size, x, y)
+    centre = (left + right) / 2
+    tap(block, taps, gate, centre, gate_tab(block, centre, y, below=TRACKS[gate] < y))
+    return left_end, right_end, right + 0.37 + DEVICE_GAP
+
+
+def schmitt_half(block, taps, kind, first, middle, last, x, y, pad_y, node_y, rails):
+    """Three strip devices in series from the first rail to the second; the
+    middle one drains to DISABLE and the inner ends join on node_y."""
+    (first_size, first_gate), (middle_size, middle_gate), (last_size, last_gate) = first, middle, last
+    first_rail, last_rail = rails
+    outer_first, inner_first, x = strip_mos(block, taps, kind, first_size, x, y, first_gate)
+    strip(block, outer_first, pad_y, first_rail)
+    inner_middle, disable, x = strip_mos(block, taps, kind, middle_size, x, y, middle_gate)
+    tap(block, taps, "DISABLE", disable, pad_y)
+    inner_last, outer_last, _ = strip_mos(block, taps, kind, last_size, x, y, last_gate)
+    strip(block, outer_last, pad_y, last_rail)
+
+    for strip_x in (inner_first, inner_middle, inner_last):
+        strip(block, strip_x, pad_y, node_y)
+    block.rect("Metal1", inner_first - 0.08, node_y - 0.15, inner_last + 0.08, node_y + 0.15)
 
 
 def gate_bar(block, gates, edge, bar_y):
@@ -95,6 +165,9 @@ def draw(path):
     pitch_pair = 5.06 + DEVICE_GAP
     rail_y = PTAP_Y + PTAP_SIDE / 2
     vdd_y = NTAP_Y + NTAP_SIDE / 2
+    npad_y = NROW_Y + 0.15
+    ppad_y = PROW_Y + 0.15
+    taps = {net: [] for net in TRACKS}
 
     # ========================================================================
     # NMOS array, dummy 2A 2B 1 2C 2D dummy
@@ -173,33 +246,90 @@ def draw(path):
     pbias_drops.append(inject_strips[1])
     block.via("Metal1", "Metal2", inject_strips[1], INJECT_Y + 0.5, 1, 2)
 
-    # XMSU2, weak pull-up: left end startup, right end VDD, gate VSS
-    mos(block, "pmos", PULL_UP, PULL_UP_X, PULL_UP_Y)
-    drain_x = PULL_UP_X + 0.15
-    source_x = PULL_UP_X + 50.59
-    strip(block, drain_x, PULL_UP_Y + 0.1, PULL_UP_Y - 0.8)
-    block.via("Metal1", "Metal2", drain_x, PULL_UP_Y - 0.8, 1, 1)
-    block.rect("Metal2", drain_x - 0.1, STARTUP_Y, drain_x + 0.1, PULL_UP_Y - 0.8)
+    # XMSU2, weak pull-up: left end startup, right end VDD, gate DISABLE
+    drain_x, source_x, _ = strip_mos(block, taps, "pmos", PULL_UP, PULL_UP_X, PROW_Y, "DISABLE")
+    strip(block, drain_x, PROW_Y + 0.1, PROW_Y - 0.8)
+    block.via("Metal1", "Metal2", drain_x, PROW_Y - 0.8, 1, 1)
+    block.rect("Metal2", drain_x - 0.1, STARTUP_Y, drain_x + 0.1, PROW_Y - 0.8)
     block.via("Metal1", "Metal2", drain_x, STARTUP_Y, 1, 1)
-    strip(block, source_x, PULL_UP_Y + 0.2, vdd_y)
-    tab_x = PULL_UP_X + PULL_UP_TAB
-    block.rect("GatPoly", tab_x - 0.3, PULL_UP_Y - 0.9, tab_x + 0.3, PULL_UP_Y)
-    contact(block, tab_x, PULL_UP_Y - 0.65)
-    block.rect("Metal1", tab_x - 0.15, rail_y, tab_x + 0.15, PULL_UP_Y - 0.65)
+    strip(block, source_x, PROW_Y + 0.2, vdd_y)
 
-    pull_up_right = PULL_UP_X + 50.74
-    block.pcell("ntap1", PULL_UP_X, NTAP_Y, w=f"{pull_up_right - PULL_UP_X:.2f}u", l="1u")
-    block.rect("NWell", PULL_UP_X - WELL_MARGIN, PULL_UP_Y - 1.4,
-               pull_up_right + WELL_MARGIN, NTAP_Y + NTAP_SIDE + WELL_MARGIN)
+    # ========================================================================
+    # Power-down switches
+    # ========================================================================
+    # XSWSU clamps startup, XSWN clamps nbias, XSWP pulls PBIAS up
+    clamp_drain, clamp_source, _ = strip_mos(block, taps, "nmos", STARTUP_CLAMP, CLAMP_X, NROW_Y, "DISABLE")
+    strip(block, clamp_drain, npad_y, STARTUP_Y)
+    strip(block, clamp_source, npad_y, rail_y)
 
     # startup node
-    block.rect("Metal1", hold_strips[1] - 0.08, STARTUP_Y - 0.15, inject_pad + 0.15, STARTUP_Y + 0.15)
+    block.rect("Metal1", hold_strips[1] - 0.08, STARTUP_Y - 0.15, clamp_drain + 0.08, STARTUP_Y + 0.15)
+
+    (switch_drain, switch_source), switch_gates = mos(block, "nmos", SWITCH, SWITCH_N_X, SWITCH_N_Y)
+    (left, right), = switch_gates
+    switch_pad = (left + right) / 2
+    block.rect("GatPoly", left, DISABLE_Y - 0.15, right, SWITCH_N_Y)
+    contact(block, switch_pad, DISABLE_Y)
+    block.via("Metal1", "Metal2", switch_pad, DISABLE_Y, 1, 1)
+    taps["DISABLE"].append(switch_pad)
+    strip(block, switch_drain, SWITCH_N_Y, NBAR_Y)
+    strip(block, switch_source, SWITCH_N_Y + 0.5, rail_y)
+
+    (supply_drain, supply_source), supply_gates = mos(block, "pmos", SWITCH, WELL_LEFT, SWITCH_P_Y)
+    (left, right), = supply_gates
+    supply_pad = (left + right) / 2
+    block.rect("GatPoly", left, SWITCH_P_Y + 0.5, right, ENABLE_Y + 0.15)
+    contact(block, supply_pad, ENABLE_Y)
+    block.via("Metal1", "Metal2", supply_pad, ENABLE_Y, 1, 1)
+    taps["ENABLE"].append(supply_pad)
+    strip(block, supply_drain, SWITCH_P_Y + 0.5, PBAR_Y)
+    strip(block, supply_source, SWITCH_P_Y, vdd_y)
+
+    # ========================================================================
+    # Schmitt trigger, NMOS half: XSN3 XSN2 XSN1
+    # ========================================================================
+    schmitt_half(block, taps, "nmos", (N_FEEDBACK, "DISABLE"), (N_INNER, "EN"), (N_INPUT, "EN"),
+                 N_FEEDBACK_X, NROW_Y, npad_y, SCHN_Y, (vdd_y, rail_y))
+
+    # ========================================================================
+    # Schmitt trigger, PMOS half: XSP1 XSP2 XSP3
+    # ========================================================================
+    schmitt_half(block, taps, "pmos", (P_INPUT, "EN"), (P_INNER, "EN"), (P_FEEDBACK, "DISABLE"),
+                 P_INPUT_X, PROW_Y, ppad_y, SCHP_Y, (vdd_y, rail_y))
+
+    # ========================================================================
+    # Inverter, DISABLE to ENABLE
+    # ========================================================================
+    # One poly column carries DISABLE from the NMOS gate up to the PMOS gate.
+    (vss_inverter, drain_n), gates = mos(block, "nmos", INVERTER_N, INVERTER_X, NROW_Y)
+    (left, right), = gates
+    (vdd_inverter, drain_p), _ = mos(block, "pmos", INVERTER_P, INVERTER_X, SWITCH_P_Y)
+    block.rect("GatPoly", left, NROW_Y + 0.5, right, SWITCH_P_Y)
+    inverter_pad = (left + right) / 2
+    contact(block, inverter_pad, DISABLE_Y)
+    block.via("Metal1", "Metal2", inverter_pad, DISABLE_Y, 1, 1)
+    taps["DISABLE"].append(inverter_pad)
+    strip(block, vss_inverter, NROW_Y, rail_y)
+    strip(block, vdd_inverter, SWITCH_P_Y + 1.0, vdd_y)
+    tap(block, taps, "ENABLE", drain_n, NROW_Y)
+    inverter_right = INVERTER_X + 1.18
+
+    # ========================================================================
+    # Tracks, PMOS well and its tap
+    # ========================================================================
+    for net, track_y in TRACKS.items():
+        block.rect("Metal2", min(taps[net]), track_y - 0.1, max(taps[net]), track_y + 0.1)
+        block.label("Metal2", net, min(taps[net]) + 1.0, track_y)
+
+    block.pcell("ntap1", WELL_LEFT, NTAP_Y, w=f"{inverter_right - WELL_LEFT:.2f}u", l="1u")
+    block.rect("NWell", WELL_LEFT - WELL_MARGIN, PROW_Y - 1.4,
+               inverter_right + WELL_MARGIN, NTAP_Y + NTAP_SIDE + WELL_MARGIN)
 
     # ========================================================================
     # Gate bars and PBIAS drops
     # ========================================================================
     bar_left = left_gates[0][0]
-    block.rect("Metal1", bar_left, NBAR_Y - 0.15, inject_strips[0] + 0.15, NBAR_Y + 0.15)
+    block.rect("Metal1", bar_left, NBAR_Y - 0.15, switch_drain + 0.08, NBAR_Y + 0.15)
     block.rect("Metal1", pbias_drops[0] - 0.3, PBAR_Y - 0.15, pbias_drops[-1] + 0.3, PBAR_Y + 0.15)
     for drop_x in pbias_drops:
         bottom = INJECT_Y + 0.5 if drop_x == inject_strips[1] else NMOS_HEIGHT - 0.4
@@ -225,9 +355,9 @@ def draw(path):
     block.rect("Metal1", LEFT_TIE_X + 0.1, PTAP_Y + 0.09, RIGHT_EDGE - 0.1, PTAP_Y + 0.69)
     column_bottom = PTAP_Y + PTAP_SIDE + 0.4
     for column_x in (LEFT_TIE_X, array_right + 1.0):
-        block.pcell("ptap1", column_x, column_bottom, w=f"{PTAP_SIDE}u", l=f"{TIE_TOP - column_bottom:.2f}u")
-        block.rect("Metal1", column_x + 0.09, rail_y, column_x + 0.69, TIE_TOP - 0.1)
-    block.rect("Metal1", pmos_left + 0.08, NTAP_Y + 0.08, pull_up_right - 0.08, NTAP_Y + 0.92)
+        block.pcell("ptap1", column_x, column_bottom, w=f"{PTAP_SIDE}u", l=f"{NMOS_HEIGHT - column_bottom:.2f}u")
+        block.rect("Metal1", column_x + 0.09, rail_y, column_x + 0.69, NMOS_HEIGHT - 0.1)
+    block.rect("Metal1", pmos_left + 0.08, NTAP_Y + 0.08, inverter_right - 0.08, NTAP_Y + 0.92)
 
     # ========================================================================
     # Labels
