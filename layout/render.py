@@ -48,9 +48,11 @@ def render(gds, png):
     text = f"{cellview.cell.name}: rendered by layout/render.py from {Path(gds).as_posix()}"
     shown = box.enlarged(0.04 * box.width(), 0.1 * box.height())
     visible_width = max(shown.width(), shown.height() * WIDTH / HEIGHT)
+    visible_height = visible_width * HEIGHT / WIDTH
     left = shown.center().x - 0.48 * visible_width
+    # a wide, flat block leaves room below it, so the gap follows the view
     cellview.cell.shapes(caption).insert(
-        db.DText(text, db.DTrans(left, box.bottom - 0.06 * box.height())))
+        db.DText(text, db.DTrans(left, box.bottom - 0.05 * visible_height)))
     props = lay.LayerPropertiesNode()
     props.source = f"{CAPTION_LAYER[0]}/{CAPTION_LAYER[1]}@1"
     props.frame_color = 0x000000
