@@ -9,14 +9,16 @@ lantern-sense reads a core rail at the die against its remote ground,
 halves the difference about a 0.1 V reference and drives an on-die monitor
 ADC of 20 pF in parallel with 10 kohm. It runs from 1.14 to 1.26 V and from
 0 to 100 C on the kit's 1.2 V MOS devices (sg13_lv), rppd resistors and MIM
-capacitors.
+capacitors. An enable pin (EN) turns every current of the IP off while the
+monitor is idle (section 11).
 
 ::
 
     OUT = VREF + (SENSE_P - SENSE_N) / 2        SENSE_P - SENSE_N = 0.5 to 1.1 V
 
-A beta-multiplier reference (ls_reference) feeds a wide-swing cascode bias
-generator (ls_bias). A PMOS-input folded cascode (ls_gain) drives a class-AB
+A beta-multiplier reference (ls_reference), which also buffers EN into the
+switch lines ENABLE and DISABLE, feeds a wide-swing cascode bias generator
+(ls_bias). A PMOS-input folded cascode (ls_gain) drives a class-AB
 output stage held apart by floating current sources and compensated by two
 5 pF MIM units from OUT to the cascode node CN, which follows VSS
 (ls_output). Four strings of one 25 kohm
@@ -30,7 +32,9 @@ Design).
                        |
                       INP --+------------------------------------------+
                       INN --+  ls_amplifier                            |
-                       |    |  ls_reference --PBIAS--> ls_bias         |
+                       |    |  EN --> ls_reference --PBIAS--> ls_bias  |
+                       |    |  ls_reference --ENABLE DISABLE-->        |
+                       |    |          ls_bias, ls_output              |
                        |    |  ls_bias --VP1 VP2 VN2 VN1 VPF VNF-->    |
                        |    |  ls_gain --GP GN CN--> ls_output --------+-- OUT --> ADC
                        |    +------------------------------------------+    |
@@ -39,8 +43,9 @@ Design).
 Every figure below names the run that made it and its view. "Extracted"
 means the five leaf blocks simulated from netlists extracted from their
 built GDS (device junctions and wire capacitance, no wire resistance).
-"Model" means the Verilog-A model of section 10. No figure comes from the
-schematic. The runs are listed in the table below.
+"Model" means the Verilog-A model of section 10. The EN buffer's thresholds
+and the switches' leakage and capacitance in section 11 come from the
+schematic, and say so; no other figure does. The runs are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -51,15 +56,15 @@ schematic. The runs are listed in the table below.
      - View
      - Result
    * - A
-     - ``signoff run signoff/lantern_sense.toml`` (15:51)
+     - ``signoff run signoff/lantern_sense.toml`` (17:50)
      - extracted, model
-     - SIGNOFF PASS
+     - SIGNOFF OPEN, shutdown pending
    * - B
-     - ``signoff sim signoff/lantern_sense.toml noise --corner typical,slow_cold,fast_hot``
+     - ``signoff sim signoff/lantern_sense.toml noise --corner typical,slow_cold,fast_hot`` (17:54)
      - extracted
      - figures only
    * - C
-     - ``make supply-noise``
+     - ``make supply-noise`` (18:02)
      - model, extracted at typical
      - figures only
    * - D
@@ -69,14 +74,14 @@ schematic. The runs are listed in the table below.
      - figures only
    * - E
      - ``signoff sim signoff/lantern_sense.toml ground margins --at ground_freq=1e3``
-       and ``make crossings``
+       and ``make crossings`` (17:53)
      - extracted
-     - figures only, SIGNOFF PASS
+     - figures only, SIGNOFF FAIL on the shutdown row alone
 
 2 Pins
 ======
 
-The IP has the six pins below.
+The IP has the seven pins below.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +107,10 @@ The IP has the six pins below.
      - 0.1 V reference, sinks up to 7 uA from R2
    * - OUT
      - output
-     - to the ADC
+     - to the ADC, undriven with EN low
+   * - EN
+     - input
+     - enable, active high, CMOS levels referred to VDD and VSS
 
 3 Operating conditions
 ======================
@@ -156,6 +164,14 @@ three sign-off corners and of every bench.
      - 10 kohm in parallel with 20 pF
      -
      -
+   * - EN high
+     - 0.7 VDD
+     - VDD
+     - V
+   * - EN low
+     - 0
+     - 0.3 VDD
+     - V
 
 The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs
 passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). Input edges are
@@ -182,15 +198,15 @@ nothing.
      - View
    * - function_typical, transfer error referred to the sensed voltage, 0.5 to 1.1 V
      - at most 20 mV
-     - 0.066 mV
+     - 0.070 mV
      -
      -
      - extracted
    * - function, transfer error referred to the sensed voltage, 0.5 to 1.1 V
      - at most 20 mV
-     - 0.066 mV
-     - 0.051 mV
-     - 0.073 mV
+     - 0.070 mV
+     - 0.057 mV
+     - 0.114 mV
      - extracted
    * - transfer_mismatch, share of 40 samples within 20 mV, untrimmed
      - at least 0.975
@@ -200,33 +216,33 @@ nothing.
      - extracted
    * - open_loop_gain, loaded, worse of SENSE_P = 0.5 and 1.1 V
      - at least 60 dB
-     - 77.7 dB
+     - 77.6 dB
      - 79.9 dB
-     - 73.5 dB
+     - 73.4 dB
      - extracted
    * - open_loop_gain_typical (stretch)
      - at least 72 dB
-     - 77.7 dB
+     - 77.6 dB
      -
      -
      - extracted
    * - phase_margin, difference configuration, worse of SENSE_P = 0.5 and 1.1 V
      - at least 60 deg
-     - 84.2 deg
-     - 87.9 deg
-     - 79.0 deg
+     - 84.8 deg
+     - 88.7 deg
+     - 79.1 deg
      - extracted
    * - settling, 0.25 V output step to 1 mV, worst of five edges
      - at most 1.5 us
-     - 0.35 us
-     - 0.47 us
+     - 0.36 us
+     - 0.50 us
      - 0.24 us
      - extracted
    * - supply_rejection, VDD to OUT at 1 kHz
      - at least 50 dB
-     - 83.9 dB
-     - 85.1 dB
-     - 84.4 dB
+     - 83.7 dB
+     - 84.8 dB
+     - 95.0 dB
      - extracted
    * - ground_rejection at 100 kHz (stretch)
      - at least 40 dB
@@ -236,51 +252,77 @@ nothing.
      - extracted
    * - startup, bias error after a 10 us supply ramp
      - at most 1 %
-     - 4.6e-5 %
-     - 4.8e-6 %
-     - 2.1e-5 %
+     - 3.7e-5 %
+     - 1.6e-5 %
+     - 1.2e-5 %
      - extracted
    * - quiescent_current, less load and network
      - at most 240 uA
-     - 135 uA
+     - 131 uA
      -
      -
      - extracted
    * - model_settling, model against transistors, settling time
      - at most 15 %
-     - 5.8 %
-     - 9.1 %
-     - 13.6 %
+     - 5.7 %
+     - 9.4 %
+     - 13.4 %
      - model against extracted
    * - supply_rejection_100k (own), VDD to OUT at 100 kHz
      - at least 50 dB
-     - 60.6 dB
-     - 58.3 dB
-     - 61.8 dB
+     - 60.1 dB
+     - 57.7 dB
+     - 61.0 dB
      - extracted
    * - supply_rejection_1m (own), VDD to OUT at 1 MHz
      - at least 30 dB
-     - 40.3 dB
-     - 38.2 dB
-     - 41.4 dB
+     - 40.4 dB
+     - 38.3 dB
+     - 41.6 dB
      - extracted
    * - supply_step (own), OUT excursion after 60 mV of VDD in 10 ns, SENSE_P = 1.1 V, worse edge
      - at most 10 mV
-     - 8.0 mV
-     - 8.9 mV
-     - 7.4 mV
+     - 6.4 mV
+     - 7.1 mV
+     - 5.7 mV
      - extracted
    * - unity_gain_frequency (own), worse of SENSE_P = 0.5 and 1.1 V
      - at least 3 MHz
-     - 5.37 MHz
-     - 4.17 MHz
-     - 7.11 MHz
+     - 5.20 MHz
+     - 3.96 MHz
+     - 7.07 MHz
+     - extracted
+   * - enable (own), EN to 0.7 VDD until OUT stays within 1 mV, worse of SENSE_P = 0.5 and 1.1 V
+     - at most 10 us
+     - 1.20 us
+     - 1.60 us
+     - 1.02 us
+     - extracted
+   * - enable_after_pulse (own), EN low for 100 ns and for 1 us, SENSE_P = 1.1 V, worse
+     - at most 10 us
+     - 1.14 us
+     - 1.21 us
+     - 0.96 us
+     - extracted
+   * - enable_during_ramp (own), EN rising halfway up a 10 us supply ramp, SENSE_P = 1.1 V
+     - at most 10 us
+     - 2.42 us
+     - 3.28 us
+     - 1.35 us
+     - extracted
+   * - shutdown (own), VDD current with EN at 0.3 VDD, 20 us after EN falls
+     - at most 1 uA
+     - 0.062 uA
+     - 0.013 uA
+     - 1.28 uA, missed
      - extracted
 
-The own rows come from the plan's section on supply rejection above the
-loop crossover and are judged like the specification's. The supply-step
-bench prints OUT's time back within 1 mV beside the excursion, 0.064, 0.087
-and 0.046 us at the three corners. The further figures below come from the
+The own rows come from the plan's sections on supply rejection above the
+loop crossover and on the power-down mode, and are judged like the
+specification's. The shutdown row is missed at fast_hot and stands in
+signoff/pending with its best figure after three recorded attempts
+(section 11). The supply-step bench prints OUT's time back within 1 mV
+beside the excursion, 0.076, 0.088 and 0.045 us at the three corners. The further figures below come from the
 same run unless stated.
 
 .. list-table::
@@ -293,44 +335,44 @@ same run unless stated.
      - fast_hot
      - Run, view
    * - Reference current
-     - 4.87 uA
-     - 3.74 uA
-     - 7.27 uA
+     - 4.71 uA
+     - 3.55 uA
+     - 7.23 uA
      - A, extracted
    * - Unity-gain frequency of the amplifier, SENSE_P = 0.5 V
-     - 5.37 MHz
-     - 4.17 MHz
-     - 7.11 MHz
+     - 5.20 MHz
+     - 3.96 MHz
+     - 7.07 MHz
      - A, extracted (aol bench)
    * - Slew rate, rising and falling
-     - 2.66, 2.19 V/us
-     - 2.13, 1.69 V/us
-     - 3.45, 3.07 V/us
+     - 2.61, 2.14 V/us
+     - 2.07, 1.63 V/us
+     - 3.44, 3.06 V/us
      - A, extracted (model bench)
    * - Loop crossover, SENSE_P = 0.5 V
-     - 2.99 MHz
-     - 2.38 MHz
-     - 3.83 MHz
+     - 2.91 MHz
+     - 2.27 MHz
+     - 3.81 MHz
      - A, extracted (loop bench)
    * - Phase lag of 135 deg (output pole estimate), SENSE_P = 0.5 V
-     - 14.0 MHz
-     - 13.8 MHz
+     - 13.9 MHz
+     - 13.7 MHz
      - 13.9 MHz
      - A, extracted (loop bench)
    * - Feedback pole at INN, ratio to the crossover, lag at the crossover
-     - 12.3 MHz, 4.1, 12.9 deg
-     - 11.6 MHz, 4.9, 11.0 deg
-     - 12.9 MHz, 3.4, 15.5 deg
+     - 12.3 MHz, 4.2, 12.5 deg
+     - 11.6 MHz, 5.1, 10.5 deg
+     - 12.9 MHz, 3.4, 15.4 deg
      - A, extracted (loop bench)
    * - Gain margin and its frequency, worse of SENSE_P = 0.5 and 1.1 V
-     - 13.8 dB, 24.7 MHz
-     - 13.0 dB, 23.2 MHz
-     - 14.3 dB, 26.2 MHz
+     - 13.7 dB, 24.3 MHz
+     - 12.7 dB, 22.7 MHz
+     - 14.2 dB, 26.1 MHz
      - loop bench by signoff sim after run A, extracted
    * - Input offset at SENSE_P = 0.8 V, no mismatch
-     - -29 uV
-     - -22 uV
-     - -32 uV
+     - -30 uV
+     - -23 uV
+     - -1 uV
      - A, extracted (model bench)
    * - Output limits below VDD and above VSS, 10 kohm load
      - 16, 0 mV
@@ -338,14 +380,14 @@ same run unless stated.
      - 19, 1 mV
      - A, extracted (model bench)
    * - Ground rejection at 1 kHz
-     - 69.3 dB
+     - 69.2 dB
      - 70.1 dB
      - 68.3 dB
      - E, extracted
    * - Least saturation margin, SENSE_P = 0.5 and 1.1 V
-     - 29.5 mV
-     - 22.9 mV
-     - 24.7 mV
+     - 28.5 mV
+     - 21.1 mV
+     - 24.8 mV
      - E, extracted
 
 The compensation is 10 pF from OUT to CN, so the slew rate is the tail
@@ -358,10 +400,13 @@ built.
 
 The crossings of run E (ff at 100 C and 1.14 V with bcs passives, ss at
 0 C and 1.26 V, and both process extremes against the opposite passives)
-met every row of the aol, loop, psrr, supply_step and startup benches, with
-at least 73.2 dB of gain, 79.8 deg of phase margin, 82.7 dB of supply
-rejection at 1 kHz, 59.8 dB at 100 kHz and 39.5 dB at 1 MHz, and at most
-8.6 mV of supply step.
+met every row of the aol, loop, psrr, supply_step, startup and enable
+benches, with at least 73.0 dB of gain, 79.9 deg of phase margin, 83.7 dB
+of supply rejection at 1 kHz, 58.7 dB at 100 kHz and 39.7 dB at 1 MHz, at
+most 6.8 mV of supply step and at most 1.35 us of enable time. The
+shutdown row was missed at both ff crossings (1.19 and 1.27 uA), for the
+cause given in section 11, and met at the ss ones (0.021 and 0.013 uA). The
+least saturation margin at the crossings was 20.3 mV.
 
 5 Typical performance curves
 ============================
@@ -416,29 +461,29 @@ table below.
      - Measured, sensed
    * - Input offset
      - 4.5 mV sigma (1.5 mV times 1.5 times 2)
-     - offset sigma 1.00 mV over 40 samples at slow_cold (INP - INN at
+     - offset sigma 0.98 mV over 40 samples at slow_cold (INP - INN at
        mid-scale, run A)
-     - 3.0 mV sigma
+     - 2.9 mV sigma
    * - Resistor ratios R2/R1 and R4/R3
      - 0.8 mV sigma at 0.1 % each
      - ratio sigma 0.077 % and 0.070 % over 40 samples at slow_cold (run D)
      - 0.6 mV sigma, scaled from the budget's mechanism
    * - Finite loop gain
      - 2.0 mV bound at 60 dB
-     - least open-loop gain 73.5 dB (fast_hot, run A)
-     - 0.41 mV at OUT = 0.65 V
+     - least open-loop gain 73.4 dB (fast_hot, run A)
+     - 0.42 mV at OUT = 0.65 V
    * - Source and VREF impedance
      - 0.7 mV bound
      - systematic transfer error with every nominal part, 50 ohm sources
        included (function row, run A)
-     - 0.073 mV at most
+     - 0.114 mV at most
    * - Ground shift of 50 mV
      - 0.1 mV sigma
      - the transfer staircase at SENSE_N = +50 and -50 mV (run A) and the
        ground rejection of 68.3 dB or more at 1 kHz (run E)
      - 0.04 mV
 
-The 40-sample run gives a worst sample of 7.82 mV and a sigma of 3.20 mV for
+The 40-sample run gives a worst sample of 6.98 mV and a sigma of 2.97 mV for
 the signed worst error of each sample, against the budget's 4.6 mV sigma.
 All 40 samples lie within 20 mV.
 
@@ -451,7 +496,7 @@ The noise figures come from ngspice's .noise of run B, on two copies at
 SENSE_P = 0.5 and 1.1 V, and give the worse copy. They are referred to the
 sensed voltage (twice the output noise). The ADC's sample rate is not set,
 so the integral runs from 10 Hz to 10 MHz, past the loop's crossover of
-2.4 to 3.8 MHz. The figures are listed below.
+2.3 to 3.8 MHz. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -462,33 +507,33 @@ so the integral runs from 10 Hz to 10 MHz, past the loop's crossover of
      - slow_cold
      - fast_hot
    * - Density at 1 kHz
-     - 511 nV/rtHz
-     - 507 nV/rtHz
-     - 549 nV/rtHz
+     - 513 nV/rtHz
+     - 510 nV/rtHz
+     - 550 nV/rtHz
    * - Density at 10 kHz
-     - 194 nV/rtHz
-     - 193 nV/rtHz
+     - 195 nV/rtHz
+     - 195 nV/rtHz
      - 208 nV/rtHz
    * - Density at 100 kHz
-     - 124 nV/rtHz
+     - 125 nV/rtHz
      - 125 nV/rtHz
      - 132 nV/rtHz
    * - Density at 1 MHz
+     - 114 nV/rtHz
      - 113 nV/rtHz
-     - 112 nV/rtHz
-     - 121 nV/rtHz
+     - 122 nV/rtHz
    * - RMS, 10 Hz to 10 MHz
-     - 317 uV
-     - 304 uV
-     - 360 uV
+     - 321 uV
+     - 310 uV
+     - 365 uV
    * - Share of the network's 12 rppd units in the integrated noise
-     - 43.6 %
-     - 38.8 %
-     - 48.1 %
+     - 41.5 %
+     - 36.2 %
+     - 46.5 %
 
 The kit's rppd units make noise in .noise. One unit alone (24.8 kohm at
 typical) gives 20.3 nV/rtHz, which is its 4kTR density to within the
-printed digits at every corner, and the network's units carry 39 to 48 %
+printed digits at every corner, and the network's units carry 36 to 47 %
 of the integrated output noise. The wider loop bandwidth of the 10 pF
 compensation raised the RMS noise from 240 to 286 uV to the figures above.
 The RMS noise is below 2 % of the 20 mV error limit.
@@ -496,7 +541,7 @@ The RMS noise is below 2 % of the 20 mV error limit.
 8 Supply-noise records
 ======================
 
-Run C (15:55) adds band-limited white noise of 10 mV RMS from 1 kHz to
+Run C (18:02) adds band-limited white noise of 10 mV RMS from 1 kHz to
 10 MHz to VDD (numpy default_rng(1), 100,000 samples at 20 ns, 2 ms, a seeded
 PWL source) and runs the fitted model of each corner with the extracted
 network for the whole 2 ms at SENSE_P = 0.5 and 1.1 V. The error is referred
@@ -514,40 +559,44 @@ results are given below.
      - View
    * - typical
      - 0.5 V
-     - 1.12 mV
-     - 5.60 mV
+     - 0.77 mV
+     - 3.83 mV
      - model
    * - typical
      - 1.1 V
-     - 1.12 mV
-     - 5.60 mV
+     - 0.77 mV
+     - 3.83 mV
      - model
    * - slow_cold
      - 0.5 V
-     - 1.22 mV
-     - 6.02 mV
+     - 0.84 mV
+     - 4.17 mV
      - model
    * - slow_cold
      - 1.1 V
-     - 1.22 mV
-     - 6.02 mV
+     - 0.84 mV
+     - 4.17 mV
      - model
    * - fast_hot
      - 0.5 V
-     - 1.09 mV
-     - 5.49 mV
+     - 0.70 mV
+     - 3.48 mV
      - model
    * - fast_hot
      - 1.1 V
-     - 1.09 mV
-     - 5.49 mV
+     - 0.70 mV
+     - 3.48 mV
      - model
 
-The peak error stays under 6.1 mV at every corner, within the 20 mV error
+The peak error stays under 4.2 mV at every corner, within the 20 mV error
 limit of the specification, where the compensation to CP gave 10.1 to
 10.2 mV RMS and 43.9 to 45.1 mV of peak. The supply rejection above the
-crossover (38 dB or more at 1 MHz, section 4) now keeps most of a
-disturbance above 1 MHz off OUT.
+crossover (38 dB or more at 1 MHz, section 4) keeps most of a disturbance
+above 1 MHz off OUT. The records of the circuit before the power-down
+change gave 5.5 to 6.0 mV of peak. With the switches in place, the fitted
+supply path's zero moved from 2.3 to 4.5 MHz and its pole from 10.6 to
+18.5 MHz at typical (section 10), so less of the noise between 2 and
+10 MHz reaches OUT.
 
 The first 50 us of the same record were run on the extracted transistors at
 typical and on the model. The table below compares them.
@@ -562,15 +611,15 @@ typical and on the model. The table below compares them.
      - Difference, RMS
      - Share of the error
    * - 0.5 V
-     - 1.138, 4.21 mV
-     - 1.130, 4.21 mV
-     - 0.084 mV
-     - 7.4 %
+     - 0.789, 2.79 mV
+     - 0.777, 2.85 mV
+     - 0.070 mV
+     - 8.9 %
    * - 1.1 V
-     - 1.138, 4.19 mV
-     - 1.130, 4.21 mV
-     - 0.088 mV
-     - 7.7 %
+     - 0.793, 2.82 mV
+     - 0.777, 2.85 mV
+     - 0.071 mV
+     - 9.0 %
 
 9 Layout and area
 =================
@@ -591,11 +640,11 @@ not drawn.
      - View
    * - ls_reference
      - layout/ls_reference.py
-     - 3385 um2
+     - 2665 um2
      - doc/layout_ls_reference.png
    * - ls_bias
      - layout/ls_bias.py
-     - 2688 um2
+     - 2827 um2
      - doc/layout_ls_bias.png
    * - ls_gain
      - layout/ls_gain.py
@@ -610,8 +659,11 @@ not drawn.
      - 11097 um2
      - doc/layout_ls_network.png
 
-The blocks add up to 34148 um2, of which the two MIM units take about
-6,700 um2. Returning the compensation to CN alone removed two of the four
+The blocks add up to 33567 um2, of which the two MIM units take about
+6,700 um2. The power-down change shrank ls_reference, whose 16 um NMOS
+units became 4 um ones, although the EN buffer and the start-up switch
+added a row of long thin devices, and the six switches of ls_bias made it
+4 um taller. Returning the compensation to CN alone removed two of the four
 units that ls_output had and 7864 um2 of its area. The input pair is a common-centroid array with dummies in its
 own n-well, and the network's units are interdigitated with a dummy at
 each end.
@@ -620,7 +672,7 @@ each end.
 ========
 
 ``model/ls_amplifier_model.va`` models ls_amplifier (pins VDD, VSS, INP, INN
-and OUT) with continuous-time equations only, since OpenVAF compiles
+and OUT, and no enable pin) with continuous-time equations only, since OpenVAF compiles
 cross, timer, transition, idtmod and absdelay but runs them wrong. ``make
 model`` compiles it into build/model with OpenVAF, and ``[spice] osdi``
 loads it. The input is a tanh transconductor limited at the slew rate times
@@ -656,55 +708,57 @@ are given below.
      - fast_hot
    * - a0, gain between the limits
      - 82.3 dB
-     - 85.7 dB
+     - 85.8 dB
      - 78.3 dB
    * - fp1, first pole
-     - 335 Hz
-     - 178 Hz
-     - 693 Hz
+     - 322 Hz
+     - 168 Hz
+     - 691 Hz
    * - fp2, second pole
-     - 11.6 MHz
      - 11.4 MHz
+     - 11.2 MHz
      - 11.6 MHz
    * - fz, zero
-     - 5.76 MHz
-     - 5.01 MHz
-     - 6.62 MHz
+     - 5.62 MHz
+     - 4.86 MHz
+     - 6.58 MHz
    * - Open-loop fit, RMS off the transistors
-     - 0.064 dB
-     - 0.046 dB
-     - 0.087 dB
+     - 0.067 dB
+     - 0.037 dB
+     - 0.088 dB
    * - sr_rise, sr_fall
-     - 2.66, 2.19 V/us
-     - 2.13, 1.69 V/us
-     - 3.45, 3.07 V/us
+     - 2.61, 2.14 V/us
+     - 2.07, 1.63 V/us
+     - 3.44, 3.06 V/us
    * - vos
-     - -32.7 uV
-     - -26.2 uV
-     - -40.5 uV
+     - -34.4 uV
+     - -28.0 uV
+     - -10.3 uV
    * - dhi, dlo, output limits from the rails
+     - 15.9, 0.0 mV
      - 16.0, 0.0 mV
-     - 16.1, 0.0 mV
-     - 19.4, 1.0 mV
+     - 19.4, 1.1 mV
    * - shi, slo, knee widths
-     - 148, 282 mV
-     - 133, 343 mV
-     - 201, 318 mV
+     - 140, 289 mV
+     - 125, 347 mV
+     - 200, 324 mV
    * - ccm, cdif, input capacitances
-     - 0.123, 0.124 pF
-     - 0.120, 0.116 pF
+     - 0.123, 0.123 pF
+     - 0.120, 0.115 pF
      - 0.126, 0.134 pF
    * - kin, kout, supply coupling
-     - -4.3e-5, 0.0269
-     - -3.4e-5, 0.0277
-     - -4.3e-5, 0.0308
+     - -4.3e-5, 0.0277
+     - -3.5e-5, 0.0284
+     - -1.4e-5, 0.0331
    * - fzs, fps, supply path's zero and pole
-     - 2.31, 10.6 MHz
-     - 2.18, 10.7 MHz
-     - 2.67, 9.67 MHz
+     - 4.47, 18.5 MHz
+     - 4.11, 19.2 MHz
+     - 7.78, 35.0 MHz
 
 The model reproduces the transistors' offset within 0.1 uV and their upper
-limit within 1.3 mV in its own DC sweep. The agreement figures are given
+limit within 1.3 mV in its own DC sweep. The model bench and the
+supply-noise records drive EN high from the supply, as every other bench
+does, and the model's wrapper takes the EN port and leaves it open. The agreement figures are given
 below.
 
 .. list-table::
@@ -716,30 +770,145 @@ below.
      - slow_cold
      - fast_hot
    * - Worst settling time, extracted
-     - 0.350 us
-     - 0.474 us
-     - 0.238 us
+     - 0.362 us
+     - 0.501 us
+     - 0.240 us
    * - Worst settling time, model
-     - 0.338 us
-     - 0.444 us
-     - 0.242 us
+     - 0.351 us
+     - 0.467 us
+     - 0.244 us
    * - settle_error_pct, worst of five edges
-     - 5.8 %
-     - 9.1 %
-     - 13.6 %
+     - 5.7 %
+     - 9.4 %
+     - 13.4 %
    * - Largest supply-coupling difference, 1 kHz to 10 MHz, SENSE_P = 0.5, 0.8 and 1.1 V
-     - 0.89 dB
-     - 1.84 dB
-     - 0.89 dB
+     - 0.85 dB
+     - 1.85 dB
+     - 2.54 dB
 
 The settling agreement is within the 15 % of model_settling at every
-corner, with 1.4 % to spare at fast_hot, but wider than the 0.9 to 2.8 %
-of the earlier compensation. The 0.1 V step agrees within 0.6 % at typical
-and slow_cold and 3.5 % at fast_hot, so the difference lies in the move
-from slewing into linear settling of the 0.25 V steps, which the model's
-single slew limit does not reproduce (design note 27). The planted fault
-``tests/faults/tail_two_units.patch`` (two tail units in place of six)
-moves the fitted gain-bandwidth at typical from 4.35 to 1.58 MHz and the
-slew rate from 2.66 to 0.79 V/us (signoff sim of the model bench with the
-patch applied), and fails the unity_gain_frequency row. The model has no
-enable pin, since the IP has no power-down mode yet.
+corner, with 1.6 % to spare at fast_hot, but wider than the 0.9 to 2.8 %
+of the earlier compensation. The difference lies in the move from slewing
+into linear settling of the 0.25 V steps, which the model's single slew
+limit does not reproduce (design note 27), and it grows with the reference
+current at fast_hot (design note 32). The largest supply-coupling
+difference, 2.54 dB at fast_hot against the bound of 3 dB, lies at 1 kHz
+and SENSE_P = 0.5 V, where the transistors' coupling is -95 dB and depends
+on the level. The planted fault ``tests/faults/tail_two_units.patch`` (two
+tail units in place of six) moves the fitted gain-bandwidth at typical
+from 4.22 to 1.53 MHz and the slew rate from 2.61 to 0.77 V/us (signoff sim
+of the model bench at 18:03 with the patch applied, extracted), and fails
+the unity_gain_frequency row.
+
+11 Power-down mode
+==================
+
+EN high (at least 0.7 VDD) runs the IP and EN low (at most 0.3 VDD) turns
+every current of it off. An inverting Schmitt trigger of long-channel
+devices in ls_reference buffers EN into DISABLE, and an inverter makes
+ENABLE from it. The switches sit on bias and gate nodes only, never on
+INP, INN, OUT, CP or CN. The table below gives what each block does with
+EN low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - EN low
+   * - ls_reference
+     - PBIAS pulled to VDD and the multiplier's NMOS gate to VSS, the
+       start-up node held low and its weak pull-up turned off
+   * - ls_bias
+     - VP1, VP2 and VPF pulled to VDD, VN1, VN2 and VNF to VSS
+   * - ls_gain
+     - no switch, every device is off through its gate lines
+   * - ls_output
+     - GP pulled to VDD and GN to VSS, so both output devices are off
+   * - ls_network
+     - unchanged, carrying a few microamperes from SENSE_P to VREF that
+       come from the sensed rail
+
+OUT is then not driven and rests on the load and the network, through R4
+and R3 to SENSE_N. In the shutdown bench of run A it lay within 0.4 mV of
+SENSE_N 20 us after EN fell. When EN falls at SENSE_P = 1.1 V the
+compensation pulls the floating CN below VSS until the NMOS sink and
+cascode clamp it, to -0.18, -0.23 and -0.10 V at typical, slow_cold and
+fast_hot. When EN rises the switches let go together, and the start-up
+restarts the reference from its all-off state as after a supply ramp.
+
+The buffer's input levels and the switches' sizes come from the schematic
+and are listed below. The thresholds are from a DC sweep of the buffer
+alone at the three corners and at the two skewed process corners (sf at
+1.14 V and 0 C, fs at 1.26 V and 100 C). The leakage and capacitance are
+from an operating point of the enabled IP at fast_hot, read device by
+device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Figure
+     - Value
+   * - Rising threshold of EN
+     - 0.54 to 0.61 VDD
+   * - Falling threshold of EN
+     - 0.37 to 0.43 VDD
+   * - Buffer current, EN at 0.3 VDD and at 0.7 VDD, fast_hot
+     - 70 nA and 35 nA
+   * - Switch leakage, enabled, against the least branch current on its node
+     - at most 0.17 % (12 nA on VNF)
+   * - Switch capacitance against the node's, enabled
+     - at most 0.54 % on the bias and gate lines, 2.9 % on the start-up node
+
+The mode figures of run A, on the extracted blocks, are listed below. Each
+time runs from EN's rising edge until OUT stays within 1 mV of its end
+value, and the bench gives its whole window instead when that end value
+lies more than 10 mV from VREF + SENSE_P / 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Enable time, EN to 0.7 VDD, SENSE_P = 0.5 and 1.1 V
+     - 1.07, 1.20 us
+     - 1.39, 1.60 us
+     - 0.91, 1.02 us
+   * - 100 ns EN pulse low: OUT's departure, time back within 1 mV
+     - 0.44 mV, 0 us
+     - 0.37 mV, 0 us
+     - 3.8 mV, 0.07 us
+   * - 1 us EN pulse low: OUT's departure, time back within 1 mV
+     - 629 mV, 1.14 us
+     - 592 mV, 1.21 us
+     - 619 mV, 0.96 us
+   * - EN rising at 5 us of a 10 us supply ramp, time until OUT settles
+     - 2.42 us
+     - 3.28 us
+     - 1.35 us
+   * - VDD current with EN at 0.3 VDD, 20 us after EN falls
+     - 0.062 uA
+     - 0.013 uA
+     - 1.28 uA
+   * - VDD current with EN high, before EN falls, load included
+     - 200 uA
+     - 160 uA
+     - 286 uA
+
+The buffer filters a 100 ns pulse, because its long input devices charge
+the DISABLE line too slowly to reach the threshold. A 1 us pulse turns the
+IP off and restarts it. Pulses of 0.2 to 0.6 us turn it partly off, and in
+development runs on the schematic OUT was back within 1 mV within 0.9 us
+of EN's return at every corner.
+
+The shutdown current misses its 1 uA at fast_hot. The bias NMOS that the
+switches leave at zero gate voltage with the whole supply across them leak
+20 to 40 nA per micrometre of width at ff and 100 C, and the reference
+pair, the right floating NMOS and the VPF sink carry most of it. Three
+recorded attempts brought the figure from 2.34 to 1.28 uA at best
+(schematic, design note 28), and the row stands in signoff/pending with
+that figure.

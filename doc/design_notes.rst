@@ -459,3 +459,105 @@ transistors' unsymmetrical input capacitance left typical at 5.8 %, so
 neither was kept. Fitting the slew rates to the settling time itself would
 make the comparison circular, and was not done. This stays open as a
 weakness of the model, not of the circuit.
+
+28 Shutdown current above 1 uA at fast_hot
+==========================================
+
+With every switch of the plan in place, EN at 0.3 VDD drew 2.34 uA at
+fast_hot (shutdown bench, signoff sim on the schematic), against 0.11 uA at
+typical and 0.017 uA at slow_cold. The EN buffer's share is about 0.07 uA.
+The rest is subthreshold leakage of the sg13_lv NMOS that the switches
+leave at VGS = 0 with the whole supply across them, 20 to 40 nA per um of
+width at ff and 100 C. An operating point of the disabled IP at fast_hot,
+read device by device, gave 1.31 uA in the four XMN2 units of the
+reference (PBIAS at VDD, nbias at VSS), 0.38 uA in the right floating NMOS
+XFLOATN (GP at VDD, GN at VSS), 0.24 uA in XN5 (VPF at VDD), 0.10 uA in
+each of the XN3 and XN4 stacks and 0.13 uA in the left half of the gain
+stage.
+
+Three attempts were recorded, each by the shutdown bench at fast_hot on
+the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Shutdown current
+   * - 1
+     - first cut, reference NMOS 16u/2u, XR1 94u
+     - 2.34 uA
+   * - 2
+     - reference NMOS 4u/2u, XR1 124u for the same 4.9 uA at typical
+     - 1.28 uA
+   * - 3
+     - attempt 2 with the floating NMOS (XFLOATN, XFLOATNL, XNF2) at twice
+       the width and twice the length
+     - 1.80 uA
+
+A longer channel at the same W/L leaks more in this kit, because the
+threshold falls with length. Attempt 2 was kept, with XR1 later set to
+128u (note 32), and the extracted blocks then read 1.28 uA at fast_hot
+(signoff run of 17:50). Attempt 3 was not kept. The devices left leaking
+are replicas of the gain and output stages (XN5, XN3, XN4) or the floating
+sources, whose sizes set the amplifier's bias, and the plan puts their
+gate and drain nodes on opposite rails. Meeting 1 uA would need those
+branches stacked or the low-threshold devices replaced, which moves every
+row. The shutdown row therefore stands in signoff/pending with its best
+figure.
+
+29 The EN buffer filters a 100 ns pulse
+=======================================
+
+The plan expects an EN pulse low of 100 ns to restart the amplifier. In
+the mode bench the pulse moved OUT by 0.44, 0.37 and 3.8 mV at typical,
+slow_cold and fast_hot (signoff run of 17:50, extracted), because the Schmitt trigger's long input
+devices charge the DISABLE line (about 150 fF of switch, pull-up and
+feedback gates) too slowly to reach its threshold in 100 ns. Pulses from
+0.2 to 0.6 us (signoff sim on the schematic, SENSE_P = 1.1 V) turned the IP
+partly off, and OUT was back within 1 mV within 0.9 us of EN's return at
+every corner.
+
+Fix: none in the circuit, since the filtering suits a noisy EN line. The
+mode bench runs a 1 us pulse beside the 100 ns one, which turns the IP off
+and restarts it, and the enable_after_pulse row takes the worse of the two.
+
+30 Reads at the last time point found nothing
+=============================================
+
+The first enable and shutdown benches read the reference current with
+`meas ... at=` the transient's stop time, where ngspice's measure finds no
+point and the figure is void.
+
+Fix: both read 10 ns before the stop and print the time read.
+
+31 A dead reference can pass a settling figure
+==============================================
+
+With the start-up pull-down switch on the wrong phase of the buffer, the
+reference stays in its all-off state at slow_cold, OUT rests near 0 V on
+the network, and a settling time taken against OUT's own end value would
+read as almost zero. At typical and fast_hot the same fault starts by
+leakage, in 7.3 and 0.8 us (schematic, with XR1 at 124u).
+
+Fix: measure.enable holds OUT's end value to VREF + SENSE_P / 2 within
+10 mV, half the transfer limit referred to the sensed voltage, and
+otherwise gives the whole window as the figure. The planted fault
+startup_switch_wrong_phase is caught by the enable row at slow_cold.
+
+32 Model settling past its limit with the narrower reference
+============================================================
+
+With the reference NMOS at 4u and XR1 at 124u (note 28), the reference
+current read 4.90, 3.70 and 7.54 uA, 3.7 % more than before at fast_hot,
+and model_settling read 16.2 % at fast_hot against its 15 % (signoff run
+on the extracted blocks). The same switches with the earlier 16u reference
+gave 12.4 % (model bench on the schematic), so the gap follows the
+reference current, through the slew-to-linear transition of note 27.
+
+Fix: XR1 is 128u, which sets the reference current back near its earlier
+value at fast_hot. The extracted blocks read 4.71, 3.55 and 7.23 uA and
+model_settling 5.7, 9.4 and 13.4 % at typical, slow_cold and fast_hot
+(signoff run of 17:50). The slow_cold current is 5 % below its earlier
+value, which left the unity-gain frequency at 3.96 MHz against the 3 MHz
+of its row and the least saturation margin at 21.1 mV.

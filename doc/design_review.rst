@@ -250,8 +250,12 @@ yet are said to be so, and stand in signoff/pending.
      - serious
      - The EN buffer starts with a Schmitt trigger of long-channel devices
        that draws under 0.2 uA anywhere in the legal low and high ranges.
-     - Not built yet. The IP has no EN pin or power-down mode
-       (signoff/pending, power_down).
+     - Covered. The shutdown row at every corner with EN at 0.3 VDD and the
+       enable row with EN at 0.7 VDD (run of 17:50, extracted). The buffer
+       draws about 70 nA at EN = 0.3 VDD and 35 nA at 0.7 VDD at fast_hot
+       (schematic), and the enable row is met at 1.60 us at worst. The
+       shutdown row itself is missed at fast_hot, 1.28 uA, by leakage of
+       the bias devices and not of the buffer (design note 28).
    * - 18
      - The dynamics budget still assumed 20 pF of compensation. With 10 pF
        the crossover nearly doubles, the simple pole rules admit about
@@ -263,9 +267,9 @@ yet are said to be so, and stand in signoff/pending.
        crossover, the 135 deg lag frequency and the INN pole with its ratio
        to the crossover and its lag there. The datasheet gives the
        unity-gain frequency, slew rate and crossover at each corner.
-     - phase_margin (79.0 deg least) and unity_gain_frequency rows; the
+     - phase_margin (79.1 deg least, run of 17:50) and unity_gain_frequency rows; the
        loop bench's inn_pole_ratio. The INN pole lies at 3.4 times the
-       crossover at fast_hot, short of the eight times asked, with 15.5 deg
+       crossover at fast_hot, short of the eight times asked, with 15.4 deg
        of lag that the phase margin includes. The matched capacitors across
        R2 and R4 are not built (design note 21).
    * - 19
@@ -274,5 +278,7 @@ yet are said to be so, and stand in signoff/pending.
      - minor
      - No circuit change. The shutdown bench prints the lowest CN voltage
        after EN falls.
-     - Not built yet. There is no power-down mode and no shutdown bench
-       (signoff/pending, power_down).
+     - Covered. The shutdown bench prints cn_min_v at every corner: -0.18,
+       -0.23 and -0.10 V at typical, slow_cold and fast_hot (run of 17:50,
+       extracted), shallower than the -0.25 to -0.45 V estimated, and no row
+       moved.
