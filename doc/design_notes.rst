@@ -561,3 +561,19 @@ model_settling 5.7, 9.4 and 13.4 % at typical, slow_cold and fast_hot
 (signoff run of 17:50). The slow_cold current is 5 % below its earlier
 value, which left the unity-gain frequency at 3.96 MHz against the 3 MHz
 of its row and the least saturation margin at 21.1 mV.
+
+33 The off state has no converged operating point
+=================================================
+
+The sign-off tool notes that the enable bench's operating point, with EN at
+0.3 VDD, converged only by ngspice's transient fallback. With every device
+off, nodes such as the PMOS mirror gate of ls_gain and CN have no DC path,
+so the state from which EN rises is the one the fallback reached, not a
+solved one.
+
+Check: a variant of the bench that starts enabled from a converged
+operating point, takes EN to 0.3 VDD for 21 us and then raises it to
+0.7 VDD gave enable times of 1.33 and 1.55 us at slow_cold, 1.07 and 1.21 us
+at typical and 0.92 and 1.02 us at fast_hot (SENSE_P = 0.5 and 1.1 V,
+signoff sim on the extracted blocks), within 0.06 us of the enable row's
+figures. The bench is left as it is, and the variant was not committed.

@@ -50,7 +50,7 @@ The top cell has the pins below.
 
 ## 2 Power-down mode
 
-EN high (at least 0.7 VDD) runs the IP. EN low (at most 0.3 VDD) turns every current of the IP off. A Schmitt trigger of long-channel devices in ls_reference buffers EN into DISABLE, and an inverter makes ENABLE from it. Its rising threshold lies at 0.54 to 0.61 VDD and its falling one at 0.37 to 0.43 VDD over the three corners and the two skewed process corners (DC sweep of the buffer alone on the kit's models, schematic), and with EN held at 0.3 or 0.7 VDD it draws about 70 nA at fast_hot. The switches sit on bias and gate nodes only. None is in the signal path (INP, INN, OUT, CP, CN). The table below lists what each block does with EN low.
+EN high (at least 0.7 VDD) runs the IP. EN low (at most 0.3 VDD) turns every current of the IP off. A Schmitt trigger of long-channel devices in ls_reference buffers EN into DISABLE, and an inverter makes ENABLE from it. Its rising threshold lies at 0.54 to 0.61 VDD and its falling one at 0.37 to 0.43 VDD over the three corners and the two skewed process corners (DC sweep of the buffer alone on the kit's models, schematic), and with EN held at 0.3 or 0.7 VDD it draws 70 or 35 nA at fast_hot. The switches sit on bias and gate nodes only. None is in the signal path (INP, INN, OUT, CP, CN). The table below lists what each block does with EN low.
 
 | Block | EN low |
 |---|---|
@@ -73,6 +73,8 @@ The mode figures are listed below, from the sign-off run of section 3, on the ex
 | VDD current with EN at 0.3 VDD | 0.062 uA | 0.013 uA | 1.28 uA |
 
 The buffer filters a 100 ns pulse, because its long input devices charge the DISABLE line too slowly to reach its threshold (design note 29), so the 1 us pulse is run beside it and turns the IP fully off and back on. The shutdown current misses 1 uA at fast_hot. The low-threshold bias NMOS that the switches leave at zero gate voltage with the whole supply across them leak 20 to 40 nA per micrometre of width at 100 C, and three recorded attempts brought the figure from 2.34 to 1.28 uA at best (design note 28).
+
+The enable bench starts from the off state, whose operating point ngspice reaches only through its transient fallback, because some nodes have no DC path with every device off. Starting instead from the enabled state and holding EN low for 21 us changed the enable times by at most 0.06 us (design note 33).
 
 ## 3 Results
 
@@ -171,7 +173,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, K
     make setup transfer     # the transfer bench at typical, with its figures, no mismatch samples
     make setup test         # the tests of the measurement code and benches
 
-`make layout` builds the GDS of the drawn blocks and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25, on a fresh clone with nothing beside it, an empty HOME and CI=true, took 254 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout, 295 tests passed, the own rule measure passed on all five GDS, SIGNOFF PASS for lantern_sense (14 of 14 rows, 3 of 3 planted faults caught) and for the five blocks, and `signoff/pending` listed the assembly and the power-down mode. With nothing beside the clone there is no locked copy to compare, so the lock check read N/A there; the sign-off run in the working tree, with the locked limits beside it, passed the lock check.
+`make layout` builds the GDS of the drawn blocks and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25 (18:27), on a fresh clone of commit 4297dbc with a copy of the shared folder beside it, an empty HOME and CI=true, took 309 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout, 323 tests passed, the own rule measure passed on all five GDS, lantern_sense ended SIGNOFF OPEN (17 of 18 rows, the shutdown row pending, 4 of 4 planted faults caught, lock 2 of 2), the five blocks ended SIGNOFF PASS, and `signoff/pending` listed the assembly and the shutdown misses. Its values.csv equals that of the working-tree run of section 3. The variant with nothing beside the clone was not run; there the lock check reads N/A.
 
 ## 7 Benches
 
