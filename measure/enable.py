@@ -4,10 +4,8 @@
 
 import numpy as np
 
-from measure.supply_step import edge
+from measure.supply_step import BAND, edge
 from measure.wrdata import DataError, columns, constant, run
-
-BAND = 1e-3
 
 # The transfer limit, 20 mV referred to the sensed voltage, is 10 mV at OUT
 FINAL_TOLERANCE = 10e-3
