@@ -9,30 +9,43 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 MODEL  := build/model/ls_amplifier_model.osdi
 
-BLOCKS := $(basename $(notdir $(wildcard layout/ls_*.py)))
-GDS    := $(BLOCKS:%=build/gds/%.gds)
+LEAVES := ls_reference ls_bias ls_gain ls_output ls_network
+LEVELS := ls_amplifier lantern_sense
+GDS    := $(LEAVES:%=build/gds/%.gds) $(LEVELS:%=build/gds/%.gds)
+LEF    := build/gds/lantern_sense.lef
 
 .PHONY: all setup test layout model rules plots curves transfer sim signoff crossings supply-noise clean
 
 all: test
 
-# packages the benches and tests use; ngspice, the kit and signoff come with the machine
+# packages the benches and tests use; ngspice, the kit and signoff come with the
+# machine, and xschem comes from the distribution where it is missing
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
+	command -v xschem >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq xschem >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
-	@for tool in ngspice openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice openvaf signoff xschem; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # measurement code tests
 test:
 	$(PYTHON) -m pytest -q tests
 
-# drawn blocks, one KLayout script each, run one at a time on one thread
-layout: $(GDS)
+# drawn blocks and the two assembly levels, one KLayout script each, run one
+# at a time on one thread
+layout: $(GDS) $(LEF)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	cd layout && $(KLAYOUT_PYTHON) $*.py ../$@
+
+# An assembly level places built GDS, so it is rebuilt whenever one of them
+# changes; lantern_sense.py takes the amplifier's runs from ls_amplifier.py
+# and writes the LEF abstract beside its GDS.
+build/gds/ls_amplifier.gds: build/gds/ls_reference.gds build/gds/ls_bias.gds \
+                            build/gds/ls_gain.gds build/gds/ls_output.gds
+build/gds/lantern_sense.gds: build/gds/ls_amplifier.gds build/gds/ls_network.gds layout/ls_amplifier.py
+$(LEF): build/gds/lantern_sense.gds
 
 # the amplifier model, compiled from source; [spice] osdi loads it
 model: $(MODEL)

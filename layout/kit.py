@@ -45,6 +45,14 @@ LAYERS = {
 }
 LABEL_PURPOSE = 25
 
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS   = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+# cut square, cut space and pad margin of the own via stacks
+CUT_SIDE   = 0.19
+CUT_SPACE  = 0.22
+PAD_MARGIN = 0.10
+
 
 def um(value):
     """Database units (1 nm) from micrometres."""
@@ -113,6 +121,44 @@ class Block:
         """Via stack from bottom metal to top metal, centred on (x, y) um."""
         return self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top,
                           vn_columns=columns, vn_rows=rows)
+
+    def place(self, path, x, y):
+        """Place the top cell of a built GDS with its origin at (x, y) um."""
+        source = db.Layout()
+        source.read(path)
+        if source.dbu != self.layout.dbu:
+            raise RuntimeError(f"{path}: database unit {source.dbu}, not {self.layout.dbu}")
+        cell = self.layout.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        trans = db.DCplxTrans(1.0, 0, False, x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell.dbbox().transformed(trans)
+
+    def run(self, metal, x1, y1, x2, y2, width):
+        """Straight horizontal or vertical wire between two centre points, um."""
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"{metal} run ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+        half = width / 2
+        return self.rect(metal, min(x1, x2) - half, min(y1, y2) - half,
+                         max(x1, x2) + half, max(y1, y2) + half)
+
+    def stack(self, x, y, bottom, top, count=1, bottom_pad=True):
+        """Via array of count x count cuts from bottom to top metal at (x, y) um.
+
+        Every metal gets a square pad; bottom_pad=False leaves the bottom one
+        out where the cut lands on a narrow line of a placed block.
+        """
+        span = count * CUT_SIDE + (count - 1) * CUT_SPACE
+        half = span / 2 + PAD_MARGIN
+        metals = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for metal in metals[0 if bottom_pad else 1:]:
+            self.rect(metal, x - half, y - half, x + half, y + half)
+        for metal in metals[:-1]:
+            for column in range(count):
+                for row in range(count):
+                    left = x - span / 2 + column * (CUT_SIDE + CUT_SPACE)
+                    low = y - span / 2 + row * (CUT_SIDE + CUT_SPACE)
+                    self.rect(CUTS[metal], left, low, left + CUT_SIDE, low + CUT_SIDE)
 
     def label(self, metal, text, x, y):
         layer, _ = LAYERS[metal]

@@ -20,6 +20,7 @@ SHOWN = {
     (8, 0): 0x3d85c6,    # Metal1
     (10, 0): 0xe69138,   # Metal2
     (30, 0): 0x8e7cc3,   # Metal3
+    (50, 0): 0x38761d,   # Metal4
     (67, 0): 0xb45f06,   # Metal5
     (36, 0): 0x76a5af,   # MIM
     (126, 0): 0x999999,  # TopMetal1
