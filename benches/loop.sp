@@ -8,7 +8,6 @@
 * measure.loop combines them into T = (Tv Ti - 1)/(Tv + Ti + 2), and reads
 * the feedback pole at INN from v(inn)/v(no) of copy a.
 * ----------------------------------------------------------------------------
-.include ../ip/ls_amplifier.spice
 
 * copy a: voltage injection
 Vspa spa 0 {sense}
@@ -44,7 +43,7 @@ Clb  nob  0        {cload}
 * reference current, read on a replica of XR1 in ls_reference: a unity
 * VCVS copies the labelled degeneration node onto a kit rppd of the same
 * geometry, since an extracted netlist renumbers the devices
-Eiref iref_copy 0 xampa.xref.degeneration 0 1
+Eiref iref_copy 0 xampa.xref_degeneration 0 1
 Viref iref_copy iref_top 0
 Xiref iref_top 0 0 rppd w=2u l=128u b=0
 

@@ -7,7 +7,6 @@
 * probes line stands.
 * ----------------------------------------------------------------------------
 .include ../ip/lantern_sense.spice
-.include ../ip/ls_amplifier.spice
 
 * copy at SENSE_P = 0.5 V
 Vspl spl 0 0.5

@@ -9,7 +9,6 @@
 * that end value to the ideal output.
 * ----------------------------------------------------------------------------
 .include ../ip/lantern_sense.spice
-.include ../ip/ls_amplifier.spice
 
 .param pulse_at    = 2u
 .param short_pulse = 100n
@@ -69,7 +68,7 @@ Xdutr vddr 0 sense_pr sense_nr vrefr outr enr lantern_sense
 * ls_reference: a unity VCVS copies the labelled degeneration node onto a
 * kit rppd of the same geometry, since an extracted netlist renumbers the
 * devices
-Eiref iref_copy 0 xdutl.xamp.xref.degeneration 0 1
+Eiref iref_copy 0 xdutl.xamp.xref_degeneration 0 1
 Viref iref_copy iref_top 0
 Xiref iref_top 0 0 rppd w=2u l=128u b=0
 

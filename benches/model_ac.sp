@@ -1,7 +1,8 @@
 * model_ac.sp    open-loop gain, input admittance and supply coupling
 * ----------------------------------------------------------------------------
-* model/fit.py puts the amplifier where the amplifier line stands (the
-* transistors of ip/ls_amplifier.spice, or the fitted Verilog-A model).
+* model/fit.py puts the amplifier where the amplifier line stands: nothing
+* for the transistors, which the sign-off netlist already holds as the flat
+* extracted ls_amplifier, or the fitted Verilog-A model.
 * Copy o wires ls_amplifier and ls_network itself at SENSE_P = 0.8 V, with
 * the AC signal on SENSE_N as in the aol bench, and 0 V sources in INP and
 * INN that read the amplifier's input currents. Copies l, m and h carry the AC signal

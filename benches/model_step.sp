@@ -1,8 +1,8 @@
 * model_step.sp    settle step for the transistors and the model
 * ----------------------------------------------------------------------------
-* model/fit.py puts the amplifier where the amplifier line stands (the
-* transistors of ip/ls_amplifier.spice, or the fitted Verilog-A model) and
-* the settle bench's stimulus, sources, load and instance where the step line
+* model/fit.py puts the amplifier where the amplifier line stands (nothing
+* for the transistors of the sign-off netlist, or the fitted Verilog-A model)
+* and the settle bench's stimulus, sources, load and instance where the step line
 * stands, copied from benches/settle.sp between its step marks, with its
 * transient line. The conditions of the settling row are set here, since a
 * command bench is given none.

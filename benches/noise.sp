@@ -7,7 +7,6 @@
 * and sums the share of the network's rppd units.
 * ----------------------------------------------------------------------------
 .include ../ip/lantern_sense.spice
-.include ../ip/ls_amplifier.spice
 
 * KLU leaves .noise without results, so the sparse solver is forced here
 .option sparse
@@ -46,7 +45,7 @@ Bkelvin kelvin 0 v=temper+273.15
 * reference current, read on a replica of XR1 in ls_reference: a unity
 * VCVS copies the labelled degeneration node onto a kit rppd of the same
 * geometry, since an extracted netlist renumbers the devices
-Eiref iref_copy 0 xdutl.xamp.xref.degeneration 0 1
+Eiref iref_copy 0 xdutl.xamp.xref_degeneration 0 1
 Viref iref_copy iref_top 0
 Xiref iref_top 0 0 rppd w=2u l=128u b=0
 

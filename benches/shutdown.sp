@@ -8,7 +8,6 @@
 * lowest CN voltage of the 1.1 V copy is printed as well.
 * ----------------------------------------------------------------------------
 .include ../ip/lantern_sense.spice
-.include ../ip/ls_amplifier.spice
 
 .param fall_at = 1u
 .param read    = 20u
@@ -50,7 +49,7 @@ Xduth vddh 0 sense_ph sense_nh vrefh outh enh lantern_sense
 * reference current, read on a replica of XR1 in ls_reference: a unity
 * VCVS copies the labelled degeneration node onto a kit rppd of the same
 * geometry, since an extracted netlist renumbers the devices
-Eiref iref_copy 0 xdutl.xamp.xref.degeneration 0 1
+Eiref iref_copy 0 xdutl.xamp.xref_degeneration 0 1
 Viref iref_copy iref_top 0
 Xiref iref_top 0 0 rppd w=2u l=128u b=0
 

@@ -7,7 +7,6 @@
 * first microsecond, at the second level, only lets the loop settle in.
 * ----------------------------------------------------------------------------
 .include ../ip/lantern_sense.spice
-.include ../ip/ls_amplifier.spice
 
 .param lead  = 1u
 .param dwell = 2.5u
@@ -66,7 +65,7 @@ Xdut VDD 0 SENSE_P SENSE_N VREF OUT EN lantern_sense
 * reference current, read on a replica of XR1 in ls_reference: a unity
 * VCVS copies the labelled degeneration node onto a kit rppd of the same
 * geometry, since an extracted netlist renumbers the devices
-Eiref iref_copy 0 xdut.xamp.xref.degeneration 0 1
+Eiref iref_copy 0 xdut.xamp.xref_degeneration 0 1
 Viref iref_copy iref_top 0
 Xiref iref_top 0 0 rppd w=2u l=128u b=0
 

@@ -18,16 +18,18 @@ WATCHED = [
     ("ls_output", "xout", ["XFLOATP", "XFLOATN"]),
 ]
 LEAVES = ["ls_reference", "ls_bias", "ls_gain", "ls_output", "ls_network"]
+AMPLIFIER = "ls_amplifier"
 COPIES = {"xdutl": "0.5", "xduth": "1.1"}
 MOS = re.compile(r"sg13_lv_[np]mos", re.I)
+ANY = re.compile(r"\S+")
 
 
 class MarginError(Exception):
     pass
 
 
-def subcircuits(text):
-    """{name: [(instance, nodes, model)]} of the MOS devices of each subcircuit."""
+def statements(text):
+    """Netlist lines without comments, continuations joined."""
     lines = []
     for line in text.splitlines():
         line = line.split(";")[0].rstrip()
@@ -35,8 +37,14 @@ def subcircuits(text):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def subcircuits(text, kinds=MOS):
+    """{name: [(instance, nodes, model)]} of the X devices of each subcircuit
+    whose model or subcircuit name fits kinds, the MOS devices by default."""
     found, current = {}, None
-    for line in lines:
+    for line in statements(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -45,9 +53,61 @@ def subcircuits(text):
             current = None
         elif current is not None and head.startswith("x"):
             plain = [word for word in words[1:] if "=" not in word]
-            if plain and MOS.fullmatch(plain[-1]):
+            if plain and kinds.fullmatch(plain[-1]):
                 current.append((words[0].lower(), [node.lower() for node in plain[:-1]], plain[-1].lower()))
     return found
+
+
+def ports(text):
+    """{name: [ports]} of each subcircuit."""
+    found = {}
+    for line in statements(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            found[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return found
+
+
+def wiring(amplifier, leaves):
+    """{instance: {port: net}} of every block that ls_amplifier places, from
+    the text of ip/ls_amplifier.spice and that of the leaf schematics."""
+    block_ports = ports(leaves)
+    found = {}
+    for instance, nets, block in subcircuits(amplifier, ANY).get(AMPLIFIER, []):
+        if block not in block_ports:
+            raise MarginError(f"{AMPLIFIER} places {block} as {instance}, which has no schematic")
+        if len(nets) != len(block_ports[block]):
+            raise MarginError(f"{instance} wires {len(nets)} nets to the "
+                              f"{len(block_ports[block])} ports of {block}")
+        found[instance] = dict(zip(block_ports[block], nets))
+    return found
+
+
+def flatten(device, connections, instance):
+    """The device as the flat ls_amplifier holds it: a port of its block
+    becomes the amplifier net wired to it, an inner net instance_net."""
+    name, nodes, model = device
+    return name, [connections.get(node, f"{instance}_{node}") for node in nodes], model
+
+
+def is_flat(netlist):
+    """True when the netlist's ls_amplifier holds transistors of its own."""
+    return bool(netlist.get(AMPLIFIER))
+
+
+def missing_levels(simulated, schematics):
+    """Schematics of the levels that the simulated netlist lacks, since the
+    configuration does not list them; their devices join simulated. A flat
+    ls_amplifier already holds the four leaves under it, so only ls_network
+    can be missing then."""
+    added = []
+    for block in ["ls_network"] if is_flat(simulated) else LEAVES:
+        if block not in simulated:
+            added.append(ROOT / "ip" / f"{block}.spice")
+            simulated[block] = schematics[block]
+    if AMPLIFIER not in simulated:
+        added.append(ROOT / "ip" / f"{AMPLIFIER}.spice")
+    return added
 
 
 def matches(reference, simulated):
@@ -57,23 +117,34 @@ def matches(reference, simulated):
             if kind == model and g == gate and {d, s} == {drain, source} and d != s]
 
 
-def probes(schematics, netlist):
-    """[(figure, [ngspice expressions])] for every watched device."""
+def probes(schematics, netlist, connections=None):
+    """[(figure, [ngspice expressions])] for every watched device, searched
+    in the flat ls_amplifier when the netlist has one (connections from
+    wiring() then map the nets), else in the block's own subcircuit."""
+    flat = is_flat(netlist)
     found = []
     for block, instance, names in WATCHED:
-        reference = {name: device for name, *device in
-                     [(device[0], device) for device in schematics.get(block, [])]}
-        if block not in netlist:
-            raise MarginError(f"{block} is not in the simulated netlist")
+        reference = {device[0]: device for device in schematics.get(block, [])}
+        if flat:
+            if instance not in (connections or {}):
+                raise MarginError(f"{AMPLIFIER} places no {instance}")
+            where, path = AMPLIFIER, "xamp"
+        else:
+            if block not in netlist:
+                raise MarginError(f"{block} is not in the simulated netlist")
+            where, path = block, f"xamp.{instance}"
         for name in names:
             if name.lower() not in reference:
                 raise MarginError(f"{name} is not in the schematic of {block}")
-            hits = matches(reference[name.lower()][0], netlist[block])
+            device = reference[name.lower()]
+            if flat:
+                device = flatten(device, connections[instance], instance)
+            hits = matches(device, netlist[where])
             if not hits:
-                raise MarginError(f"no device of {block} matches {name}")
-            model = reference[name.lower()][0][2]
-            expressions = [f"1e3*(@n.{copy}.xamp.{instance}.{hit}.n{model}[vds]"
-                           f" - @n.{copy}.xamp.{instance}.{hit}.n{model}[vdss])"
+                raise MarginError(f"no device of {where} matches {name} of {block}")
+            model = device[2]
+            expressions = [f"1e3*(@n.{copy}.{path}.{hit}.n{model}[vds]"
+                           f" - @n.{copy}.{path}.{hit}.n{model}[vdss])"
                            for copy in COPIES for hit in hits]
             found.append((f"margin_{name[1:].lower()}_mv", expressions))
     return found
@@ -119,19 +190,13 @@ def figures(log):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-    schematics = {}
-    for block in LEAVES:
-        schematics |= subcircuits((ROOT / "ip" / f"{block}.spice").read_text())
+    leaves = "\n".join((ROOT / "ip" / f"{block}.spice").read_text() for block in LEAVES)
+    schematics = subcircuits(leaves)
+    connections = wiring((ROOT / "ip" / f"{AMPLIFIER}.spice").read_text(), leaves)
     simulated = subcircuits(netlist_path.read_text())
 
-    # blocks that the configuration does not list run as their schematics
-    netlists = [netlist_path]
-    for block in LEAVES:
-        if block not in simulated:
-            netlists.append(ROOT / "ip" / f"{block}.spice")
-            simulated[block] = schematics[block]
-
-    found = probes(schematics, simulated)
+    netlists = [netlist_path, *missing_levels(simulated, schematics)]
+    found = probes(schematics, simulated, connections)
     path = folder / "margins.sp"
     path.write_text(deck(DECK.read_text(), os.environ["SIGNOFF_HEADER"], netlists, found))
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600)

@@ -23,8 +23,7 @@ for corner in ("sf", "fs"):
                               max(IREF_WINDOW_UA["ss"][1], IREF_WINDOW_UA["ff"][1]))
 
 STARTUP_LIMIT = 0.01
-NAMES = ("iref_op", "iref_2", "iref_6", "igain_op", "igain_2",
-         "iout_op", "iout_2", "isu_6")
+NAMES = ("iref_op", "iref_2", "iref_6", "iq_op", "iq_2", "isu_6")
 
 
 def window(process):
@@ -55,7 +54,7 @@ def startup(values, process):
         error_pct = 100.0
     else:
         error_pct = max(abs(values[f"{name}_2"] - values[f"{name}_op"]) / values[f"{name}_op"]
-                        for name in ("iref", "igain", "iout")) * 100
+                        for name in ("iref", "iq")) * 100
 
     figures = [("error_pct", error_pct)]
     if math.isfinite(iref):

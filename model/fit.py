@@ -17,6 +17,7 @@ from model.fitting import FitError
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LEAVES = ["ls_reference", "ls_bias", "ls_gain", "ls_output", "ls_network"]
+AMPLIFIER = "ls_amplifier"
 
 # network and fit point
 BETA = 100e3 / 150e3                 # R3 / (R3 + R4)
@@ -58,7 +59,8 @@ def settle_step(text):
 
 def deck(template, header, includes, amplifier, step=None):
     """A deck from a bench template: the corner's header, the netlists and
-    the amplifier's definition; for the step deck, the settle bench's step."""
+    the amplifier's lines, if any; for the step deck, the settle bench's
+    step."""
     text = template.replace(".include ../", f".include {ROOT}/")
     title, rest = text.split("\n", 1)
     if "* amplifier\n" not in rest:
@@ -133,6 +135,56 @@ def check_outputs(log, expected, view):
 
 
 # ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def defined(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def without_subcircuit(text, name):
+    """The netlist less the definition of one subcircuit."""
+    kept, inside = [], False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+        elif inside and head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            kept.append(line)
+    return "".join(kept)
+
+
+def missing_schematics(text):
+    """Schematics of the blocks that a netlist lacks, since the configuration
+    does not list them. A netlist with ls_amplifier (the flat extraction)
+    already holds the four leaves under it, so at most ls_network is added."""
+    present = defined(text)
+    blocks = ["ls_network"] if AMPLIFIER in present else LEAVES
+    return [ROOT / "ip" / f"{block}.spice" for block in blocks if block not in present]
+
+
+def model_netlist(netlist, folder):
+    """The netlist for runs of the fitted model: a copy without its own
+    ls_amplifier in folder, where it has one.
+
+    ngspice keeps the first of two definitions of a subcircuit and only
+    warns in its log. The netlist comes before the card, so its ls_amplifier
+    would stand in for the model.
+    """
+    text = netlist.read_text()
+    if AMPLIFIER not in defined(text):
+        return netlist
+    copy = folder / "cells_without_amplifier.spice"
+    copy.write_text(without_subcircuit(text, AMPLIFIER))
+    return copy
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -142,23 +194,29 @@ class Corner:
         self.templates = {name: (BENCHES / f"model_{name}.sp").read_text()
                           for name in ("ac", "dc", "step")}
         self.step = settle_step((BENCHES / "settle.sp").read_text())
-        # blocks that the configuration does not list run as their schematics
-        present = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
-        self.netlists = [netlist] + [ROOT / "ip" / f"{block}.spice" for block in LEAVES
-                                     if block.lower() not in {name.lower() for name in present}]
+        text = netlist.read_text()
+        self.netlists = [netlist, *missing_schematics(text)]
+        self.model_netlists = [model_netlist(netlist, folder), *self.netlists[1:]]
 
-    def run(self, bench, view, amplifier):
+        # transistors: the netlist's own ls_amplifier, else its schematic
+        self.transistor_lines = ("" if AMPLIFIER in defined(text)
+                                 else f".include {ROOT}/ip/{AMPLIFIER}.spice\n")
+
+    def run(self, bench, view, card=None):
+        """One run of a bench on the transistors, or on the model's card."""
         step = self.step if bench == "step" else None
-        text = deck(self.templates[bench], self.header, self.netlists, amplifier, step)
+        if card is None:
+            text = deck(self.templates[bench], self.header, self.netlists, self.transistor_lines, step)
+        else:
+            text = deck(self.templates[bench], self.header, self.model_netlists, card, step)
         return simulate(self.folder, f"{bench}_{view}", text, f"model_{bench}.txt")
 
 
 def transistor_runs(corner):
-    amplifier = f".include {ROOT}/ip/ls_amplifier.spice\n"
-    log, ac = corner.run("ac", "transistors", amplifier)
+    log, ac = corner.run("ac", "transistors")
     check_outputs(log, OP_OUTPUTS, "transistors")
-    _, dc = corner.run("dc", "transistors", amplifier)
-    log, step = corner.run("step", "transistors", amplifier)
+    _, dc = corner.run("dc", "transistors")
+    log, step = corner.run("step", "transistors")
     check_outputs(log, {"op_out_v": OP_STEP_OUTPUT}, "transistors")
     return ac, dc, step
 

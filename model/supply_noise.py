@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.wrdata import DataError, columns, read
-from model.fit import BenchError, ngspice, printed
+from model.fit import AMPLIFIER, BenchError, defined, model_netlist, ngspice, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lantern_sense.toml"
@@ -230,10 +230,23 @@ def check_card(text):
 
 
 def check_cells(text, blocks):
-    present = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    present = defined(text)
     missing = [block for block in blocks if block.lower() not in present]
     if missing:
         raise SupplyNoiseError(f"the netlists hold no {', '.join(missing)}")
+
+
+def netlists(corner, view):
+    """Files that define ls_network and ls_amplifier for one view. The
+    transistors are the flat ls_amplifier of the cells where they hold one,
+    else the extracted leaves under ip/ls_amplifier.spice."""
+    if view == "model":
+        return [corner.network, corner.card]
+    text = corner.cells.read_text()
+    if AMPLIFIER in defined(text):
+        return [corner.cells]
+    check_cells(text, ["ls_reference", "ls_bias", "ls_gain", "ls_output"])
+    return [corner.cells, ROOT / "ip" / f"{AMPLIFIER}.spice"]
 
 
 def printed_figures(log, names, source="the model bench"):
@@ -261,6 +274,7 @@ class Corner:
         self.values = header_values(self.header.read_text())
         check_card(self.card.read_text())
         check_cells(self.cells.read_text(), ["ls_network"])
+        self.network = model_netlist(self.cells, self.folder)
         figures = printed_figures(paths["log"].read_text(),
                                   ["supply_error_db", "supply_bound_db", "settle_error_pct"])
         if figures["supply_error_db"] > figures["supply_bound_db"]:
@@ -298,18 +312,16 @@ Xdut{tag} VDD 0 sense_p{tag} sense_n{tag} vref{tag} out{tag} en{tag} lantern_sen
 """
 
 
-def deck(title, corner, amplifier, stop, data):
+def deck(title, corner, view, stop, data):
     """One copy at each SENSE_P level on the disturbed VDD. The operating
     point takes the source's dc value, the transient its PWL."""
     tags = range(1, len(SENSE_LEVELS) + 1)
-    lines = [f"* {title}",
-             f".include {corner.header}",
-             f".include {corner.cells}",
-             f".include {amplifier}",
-             f".include {ROOT / 'ip' / 'lantern_sense.spice'}",
-             ".include disturbance.inc",
-             "",
-             "* sources"]
+    lines = [f"* {title}", f".include {corner.header}"]
+    lines += [f".include {path}" for path in netlists(corner, view)]
+    lines += [f".include {ROOT / 'ip' / 'lantern_sense.spice'}",
+              ".include disturbance.inc",
+              "",
+              "* sources"]
     lines += [f"Vsp{tag} sp{tag} 0 {level}" for tag, level in zip(tags, SENSE_LEVELS)]
     lines += [f"Vsn sn 0 {SENSE_N}", "Vvr vr 0 {vref}", ""]
     lines += [COPY.format(tag=tag) for tag in tags]
@@ -393,7 +405,7 @@ def evaluate(result, corner, samples, stop):
 def run_record(corner, samples):
     folder = RUNS / corner.name
     text = deck(f"supply_noise_{corner.name}.sp    {RECORD * 1e3:g} ms of supply noise, fitted model",
-                corner, corner.card, RECORD, "record.txt")
+                corner, "model", RECORD, "record.txt")
     result, seconds = simulate(folder, "record", text, samples, corner)
     rows, applied = evaluate(result, corner, samples, RECORD)
     return rows, applied, seconds
@@ -402,13 +414,8 @@ def run_record(corner, samples):
 def run_stretch(corner, samples, view):
     count = int(round(STRETCH / SAMPLE_TIME))
     stretch = samples[:count + 1]
-    if view == "transistors":
-        check_cells(corner.cells.read_text(), ["ls_reference", "ls_bias", "ls_gain", "ls_output"])
-        amplifier = ROOT / "ip" / "ls_amplifier.spice"
-    else:
-        amplifier = corner.card
     text = deck(f"supply_noise_stretch_{view}.sp    first {STRETCH * 1e6:g} us of the record, {view}",
-                corner, amplifier, STRETCH, "stretch.txt")
+                corner, view, STRETCH, "stretch.txt")
     result, seconds = simulate(RUNS / f"stretch_{view}", "stretch", text, stretch, corner)
     rows, _ = evaluate(result, corner, stretch, STRETCH)
     return rows, seconds

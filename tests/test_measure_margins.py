@@ -20,6 +20,28 @@ CWTAIL   tail    VSS 40f
 """
 
 
+AMPLIFIER = """
+.subckt ls_amplifier VDD VSS INP INN OUT EN
+Xgain VDD VSS INP INN VP1 VP2 VN2 VN1 VPF VNF GP GN CP CN ls_gain
+.ends ls_amplifier
+"""
+
+# flat extraction: amplifier nets keep their names, inner nets of a leaf
+# become instance_net, devices are renumbered across every leaf
+FLAT = """
+.subckt ls_amplifier VDD VSS INP INN OUT EN
+X0 VSS VSS VSS VSS sg13_lv_nmos w=10u l=2u
+X1 xgain_foldl vn1 VSS VSS sg13_lv_nmos w=20u l=2u ng=2
+X2 VSS vn1 xgain_foldl VSS sg13_lv_nmos w=20u l=2u ng=2
+X3 cn vn1 VSS VSS sg13_lv_nmos w=40u l=2u ng=4
+X4 xgain_nl vn2 xgain_foldl VSS sg13_lv_nmos w=20u l=0.5u ng=2
+X5 xref_nbias xref_nbias VSS VSS sg13_lv_nmos w=4u l=2u
+X6 xref_degeneration VSS VSS rppd w=2u l=128u b=0
+Cw0 xgain_foldl xgain_nl 1e-15
+.ends ls_amplifier
+"""
+
+
 def extracted():
     return margins.subcircuits((CASES / "margins_extracted.spice").read_text())
 
@@ -79,6 +101,91 @@ def test_block_missing_from_netlist_fails(monkeypatch):
     monkeypatch.setattr(margins, "WATCHED", [("ls_output", "xout", ["XFLOATP"])])
     with pytest.raises(margins.MarginError, match="not in the simulated netlist"):
         margins.probes(margins.subcircuits(SCHEMATIC), extracted())
+
+
+# ----------------------------------------------------------------------------
+# Flat ls_amplifier
+# ----------------------------------------------------------------------------
+
+def connections():
+    return margins.wiring(AMPLIFIER, SCHEMATIC)
+
+
+def test_ports_map_to_amplifier_nets():
+    wired = connections()["xgain"]
+    assert wired["vn1"] == "vn1"
+    assert wired["cn"] == "cn"
+    assert "foldl" not in wired
+
+
+def test_inner_nets_take_the_instance_name():
+    device = margins.flatten(reference("xncasl"), connections()["xgain"], "xgain")
+    assert device == ("xncasl", ["xgain_nl", "vn2", "xgain_foldl", "vss"], "sg13_lv_nmos")
+
+
+def test_flat_amplifier_detected():
+    assert margins.is_flat(margins.subcircuits(FLAT))
+    assert not margins.is_flat(margins.subcircuits(AMPLIFIER))
+    assert not margins.is_flat(extracted())
+
+
+def test_flat_devices_found_by_amplifier_and_instance_nets():
+    flat = margins.subcircuits(FLAT)["ls_amplifier"]
+    wired = connections()["xgain"]
+    assert margins.matches(reference("xsinkl"), flat) == []
+    assert margins.matches(margins.flatten(reference("xsinkl"), wired, "xgain"), flat) == ["x1", "x2"]
+    assert margins.matches(margins.flatten(reference("xsinkr"), wired, "xgain"), flat) == ["x3"]
+
+
+def test_flat_probe_names_skip_the_leaf_level(monkeypatch):
+    monkeypatch.setattr(margins, "WATCHED", [("ls_gain", "xgain", ["XSINKL", "XNCASL"])])
+    found = margins.probes(margins.subcircuits(SCHEMATIC), margins.subcircuits(FLAT), connections())
+    assert [figure for figure, _ in found] == ["margin_sinkl_mv", "margin_ncasl_mv"]
+    assert len(found[0][1]) == 4
+    assert found[1][1] == [
+        "1e3*(@n.xdutl.xamp.x4.nsg13_lv_nmos[vds] - @n.xdutl.xamp.x4.nsg13_lv_nmos[vdss])",
+        "1e3*(@n.xduth.xamp.x4.nsg13_lv_nmos[vds] - @n.xduth.xamp.x4.nsg13_lv_nmos[vdss])"]
+
+
+def test_hierarchical_amplifier_keeps_the_leaf_path(monkeypatch):
+    monkeypatch.setattr(margins, "WATCHED", [("ls_gain", "xgain", ["XSINKL"])])
+    netlist = extracted() | margins.subcircuits(AMPLIFIER)
+    _, expressions = margins.probes(margins.subcircuits(SCHEMATIC), netlist, connections())[0]
+    assert expressions[0].startswith("1e3*(@n.xdutl.xamp.xgain.x1.")
+
+
+def test_device_missing_from_flat_netlist_fails(monkeypatch):
+    monkeypatch.setattr(margins, "WATCHED", [("ls_gain", "xgain", ["XPCASL"])])
+    with pytest.raises(margins.MarginError, match="no device of ls_amplifier matches XPCASL"):
+        margins.probes(margins.subcircuits(SCHEMATIC), margins.subcircuits(FLAT), connections())
+
+
+def test_instance_missing_from_amplifier_fails(monkeypatch):
+    monkeypatch.setattr(margins, "WATCHED", [("ls_output", "xout", ["XFLOATP"])])
+    with pytest.raises(margins.MarginError, match="places no xout"):
+        margins.probes(margins.subcircuits(SCHEMATIC), margins.subcircuits(FLAT), connections())
+
+
+def test_wiring_of_unknown_block_or_wrong_port_count_fails():
+    with pytest.raises(margins.MarginError, match="no schematic"):
+        margins.wiring(AMPLIFIER.replace("ls_gain\n", "ls_other\n"), SCHEMATIC)
+    with pytest.raises(margins.MarginError, match="13 nets to the 14 ports"):
+        margins.wiring(AMPLIFIER.replace(" CN ls_gain", " ls_gain"), SCHEMATIC)
+
+
+def test_flat_netlist_gets_no_second_amplifier_or_leaf():
+    schematics = {block: [] for block in margins.LEAVES}
+    added = margins.missing_levels(margins.subcircuits(FLAT), schematics)
+    assert added == [margins.ROOT / "ip" / "ls_network.spice"]
+
+
+def test_leaf_netlist_gets_the_missing_schematics():
+    schematics = {block: [] for block in margins.LEAVES}
+    simulated = {"ls_gain": [], "ls_network": []}
+    added = margins.missing_levels(simulated, schematics)
+    assert [path.name for path in added] == ["ls_reference.spice", "ls_bias.spice",
+                                             "ls_output.spice", "ls_amplifier.spice"]
+    assert set(margins.LEAVES) <= set(simulated)
 
 
 def test_least_margin_taken_over_every_figure():

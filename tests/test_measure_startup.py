@@ -9,8 +9,7 @@ from measure import startup, wrdata
 
 CLEAN = {
     "iref_op": 5.0e-6, "iref_2": 5.01e-6, "iref_6": 5.0e-6,
-    "igain_op": 20e-6, "igain_2": 20.02e-6,
-    "iout_op": 100e-6, "iout_2": 99.95e-6,
+    "iq_op": 150e-6, "iq_2": 149.85e-6,
     "isu_6": 1e-9,
 }
 
@@ -28,9 +27,10 @@ def test_clean_start():
 
 
 @pytest.mark.parametrize("changes, expected", [
-    ({"igain_2": 21e-6, "iout_2": 102e-6}, 5.0),
-    ({"igain_2": 20.4e-6, "iout_2": 103e-6}, 3.0),
-    ({"iref_2": 4.8e-6, "iout_2": 101e-6}, 4.0),
+    ({"iq_2": 157.5e-6}, 5.0),
+    ({"iq_2": 145.5e-6}, 3.0),
+    ({"iref_2": 4.8e-6, "iq_2": 153e-6}, 4.0),
+    ({"iref_2": 5.1e-6, "iq_2": 154.5e-6}, 3.0),
 ])
 def test_largest_current_error_wins(changes, expected):
     assert run(**changes)["error_pct"] == pytest.approx(expected)
@@ -62,9 +62,9 @@ def test_reference_high_at_both_times():
 
 @pytest.mark.parametrize("value", [0.0, -1e-6, float("nan")])
 def test_bad_value(value):
-    result = run(igain_op=value)
+    result = run(iq_op=value)
     assert result["error_pct"] == 100
-    assert result["startup_note"] == "igain_op NaN, zero or negative"
+    assert result["startup_note"] == "iq_op NaN, zero or negative"
 
 
 def test_skewed_corner_takes_union():

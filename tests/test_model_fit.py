@@ -5,6 +5,7 @@
 import math
 import re
 import textwrap
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -408,3 +409,75 @@ def test_printed_fails_on_missing_or_garbled_figures():
         fit.printed("op_out_v = nan(ind)x\n", ["op_out_v"])
     with pytest.raises(fit.BenchError):
         fit.printed("op_out_v = 0.35\nop_out_v = 0.36\n", ["op_out_v"])
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+NETWORK = textwrap.dedent("""\
+    .subckt ls_network SENSE_P SENSE_N VREF OUT INP INN VSS
+    XR1A SENSE_P r1_1 VSS rppd w=2u l=192u
+    .ends ls_network
+    """)
+
+FLAT = textwrap.dedent("""\
+    * ls_amplifier, extracted
+    .subckt ls_amplifier VDD VSS INP INN OUT EN
+    X0 xgain_tail xgain_tail xgain_tail xgain_tail sg13_lv_pmos
+    + w=10u l=0.5u
+    X1 OUT gn VSS VSS sg13_lv_nmos w=1.3u l=0.5u
+    .ends ls_amplifier
+    """) + NETWORK
+
+LEAF = textwrap.dedent("""\
+    .subckt ls_gain VDD VSS INP INN VP1 VP2 VN2 VN1 VPF VNF GP GN CP CN
+    X0 CN VN1 VSS VSS sg13_lv_nmos w=40u l=2u
+    .ends ls_gain
+    """) + NETWORK
+
+
+def test_without_subcircuit_drops_that_definition_alone():
+    text = fit.without_subcircuit(FLAT, "LS_AMPLIFIER")
+    assert text == "* ls_amplifier, extracted\n" + NETWORK
+    assert fit.defined(text) == {"ls_network"}
+    assert fit.without_subcircuit(LEAF, "ls_amplifier") == LEAF
+
+
+def test_flat_amplifier_gets_no_leaf_schematic():
+    assert fit.missing_schematics(FLAT) == []
+    assert fit.missing_schematics(FLAT.replace(NETWORK, "")) == [fit.ROOT / "ip" / "ls_network.spice"]
+
+
+def test_leaf_netlist_gets_the_missing_schematics():
+    assert [path.name for path in fit.missing_schematics(LEAF)] == [
+        "ls_reference.spice", "ls_bias.spice", "ls_output.spice"]
+
+
+def test_model_netlist_drops_the_flat_amplifier(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT)
+    copy = fit.model_netlist(netlist, tmp_path)
+    assert copy != netlist
+    assert fit.defined(copy.read_text()) == {"ls_network"}
+    netlist.write_text(LEAF)
+    assert fit.model_netlist(netlist, tmp_path) == netlist
+
+
+def expanded(text):
+    return re.sub(r"(?m)^\.include (\S+)$", lambda found: Path(found.group(1)).read_text(), text)
+
+
+@pytest.mark.parametrize("cells", [FLAT, LEAF])
+def test_every_view_defines_ls_amplifier_once(tmp_path, cells):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    corner = fit.Corner(tmp_path, tmp_path / "header.spice", netlist)
+    card = fit.model_card({"a0": 1e4})
+    for netlists, amplifier in [(corner.netlists, corner.transistor_lines), (corner.model_netlists, card)]:
+        text = "".join(path.read_text() for path in netlists) + expanded(amplifier)
+        assert len(re.findall(r"(?im)^\.subckt\s+ls_amplifier\s", text)) == 1
+        assert "ls_network" in fit.defined(text)
+    assert corner.netlists[0] == netlist
+    assert (corner.model_netlists[0] == netlist) == (cells == LEAF)
+    assert (corner.transistor_lines == "") == (cells == FLAT)

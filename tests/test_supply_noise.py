@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from model import supply_noise
+from model import fit, supply_noise
 from model.supply_noise import SupplyNoiseError
 
 SAMPLE_TIME = 20e-9
@@ -224,6 +226,62 @@ def test_cells_without_the_network_fail():
     supply_noise.check_cells(".subckt ls_network SENSE_P SENSE_N VREF OUT INP INN VSS\n", ["ls_network"])
     with pytest.raises(SupplyNoiseError, match="ls_network"):
         supply_noise.check_cells(".subckt ls_gain VDD VSS\n", ["ls_network"])
+
+
+FLAT_CELLS = """\
+.subckt ls_amplifier VDD VSS INP INN OUT EN
+X0 OUT gn VSS VSS sg13_lv_nmos w=1.3u l=0.5u
+.ends ls_amplifier
+.subckt ls_network SENSE_P SENSE_N VREF OUT INP INN VSS
+.ends ls_network
+"""
+
+LEAF_CELLS = "".join(f".subckt {block} VDD VSS\n.ends {block}\n" for block in
+                     ["ls_reference", "ls_bias", "ls_gain", "ls_output", "ls_network"])
+
+
+def corner_files(folder, cells):
+    (folder / "cells.spice").write_text(cells)
+    (folder / "ls_amplifier_fit.spice").write_text(CARD)
+    corner = SimpleNamespace(cells=folder / "cells.spice", card=folder / "ls_amplifier_fit.spice")
+    corner.network = fit.model_netlist(corner.cells, folder)
+    return corner
+
+
+def definitions(paths):
+    text = "".join(path.read_text() for path in paths)
+    return len(re.findall(r"(?im)^\.subckt\s+ls_amplifier\s", text))
+
+
+def test_flat_cells_are_the_transistors_and_leave_the_model_alone(tmp_path):
+    corner = corner_files(tmp_path, FLAT_CELLS)
+    assert supply_noise.netlists(corner, "transistors") == [corner.cells]
+    model = supply_noise.netlists(corner, "model")
+    assert model == [corner.network, corner.card]
+    assert definitions(model) == 1
+    assert "ls_network" in corner.network.read_text()
+
+
+def test_leaf_cells_run_under_the_amplifier_schematic(tmp_path):
+    corner = corner_files(tmp_path, LEAF_CELLS)
+    transistors = supply_noise.netlists(corner, "transistors")
+    assert transistors == [corner.cells, supply_noise.ROOT / "ip" / "ls_amplifier.spice"]
+    assert supply_noise.netlists(corner, "model") == [corner.cells, corner.card]
+
+
+def test_leaf_cells_without_a_leaf_fail(tmp_path):
+    corner = corner_files(tmp_path, LEAF_CELLS.replace(".subckt ls_gain", ".subckt ls_other"))
+    with pytest.raises(SupplyNoiseError, match="ls_gain"):
+        supply_noise.netlists(corner, "transistors")
+
+
+def test_deck_includes_the_view_netlists_after_the_header(tmp_path):
+    corner = corner_files(tmp_path, FLAT_CELLS)
+    corner.header = tmp_path / "header.spice"
+    text = supply_noise.deck("title", corner, "model", 1e-6, "record.txt")
+    includes = [line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes == [str(corner.header), str(corner.network), str(corner.card),
+                        str(supply_noise.ROOT / "ip" / "lantern_sense.spice"), "disturbance.inc"]
 
 
 def test_printed_figures_need_exactly_one_number():
