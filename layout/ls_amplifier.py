@@ -44,7 +44,6 @@ REFERENCE_VSS = -2.41
 # ls_output ports (block coordinates)
 OUTPUT_STUB = {"VPF": 91.88, "VNF": 53.38, "ENABLE": 67.95, "DISABLE": 58.05}
 OUTPUT_GATE = {"GP": 1.3, "GN": 2.7}
-OUTPUT_CN = 29.87
 OUTPUT_OUT = (19.0, 64.1)
 OUTPUT_VDD = (8.0, 66.2)
 OUTPUT_VSS = (10.5, 126.89)
@@ -64,10 +63,6 @@ GATE_ROW = {"GP": 45.0, "GN": 47.0}
 CN_ROW = 29.0
 CN_DROP = 75.0
 
-# rows from the ls_bias enable inputs to the channel
-ENABLE_ROW = 122.13
-DISABLE_ROW = 160.13
-
 # Supply trunks on Metal3: A feeds ls_gain, ls_bias and ls_reference, B feeds
 # ls_output alone, so that the output current stays out of the A wiring. They
 # meet only at the pins.
@@ -77,8 +72,6 @@ OUTPUT_VDD_COLUMN = 74.5
 OUTPUT_VSS_COLUMN = 77.0
 VDD_B_ROW = 186.0
 VSS_B_ROW = 184.0
-BIAS_VSS_ROW = 130.0
-BIAS_VDD_ROW = 184.0
 PIN_DEPTH = 0.8
 
 # Output run on Metal3 then Metal4 to the right edge
@@ -145,8 +138,13 @@ def draw(path):
     # ========================================================================
     # Bias lines across the band
     # ========================================================================
-    for net in ["VN1", "VN2", "VNF", "VP1", "VP2"]:
-        x, bottom = at(BIAS, *BIAS_LINE[net])
+    # VPF has no Metal3 line in ls_bias, so one drops from its Metal2 port
+    for net in ["VN1", "VN2", "VNF", "VP1", "VP2", "VPF"]:
+        if net in BIAS_LINE:
+            x, bottom = at(BIAS, *BIAS_LINE[net])
+        else:
+            x, bottom = at(BIAS, *BIAS_TAP[net])
+            block.stack(x, bottom, "Metal2", "Metal3", bottom_pad=False)
         row = BAND[net]
         block.run("Metal3", x, bottom, x, row, 0.3)
         block.stack(x, row, "Metal3", "Metal4")
@@ -155,17 +153,9 @@ def draw(path):
         block.stack(gain_x, row, "Metal3", "Metal4")
         block.run("Metal4", x, row, gain_x, row, 0.3)
 
-    x, y = at(BIAS, *BIAS_TAP["VPF"])
-    block.stack(x, y, "Metal2", "Metal3", bottom_pad=False)
-    block.run("Metal3", x, y, x, BAND["VPF"], 0.3)
-    block.stack(x, BAND["VPF"], "Metal3", "Metal4")
-    gain_x, top = track("VPF")
-    block.run("Metal3", gain_x, top, gain_x, BAND["VPF"], 0.3)
-    block.stack(gain_x, BAND["VPF"], "Metal3", "Metal4")
-    block.run("Metal4", x, BAND["VPF"], CHANNEL["VPF"], BAND["VPF"], 0.3)
-
-    # VNF continues from its ls_gain track to the channel
-    block.run("Metal4", track("VNF")[0], BAND["VNF"], CHANNEL["VNF"], BAND["VNF"], 0.3)
+    # VPF and VNF continue from their ls_gain tracks to the channel
+    for net in ("VPF", "VNF"):
+        block.run("Metal4", track(net)[0], BAND[net], CHANNEL[net], BAND[net], 0.3)
 
     # ========================================================================
     # ls_output inputs up the channel
@@ -181,14 +171,14 @@ def draw(path):
 
     # ENABLE and DISABLE: channel track from ls_output up to ls_reference,
     # with a row across to ls_bias on the way
-    for net, row in (("ENABLE", ENABLE_ROW), ("DISABLE", DISABLE_ROW)):
+    for net in ("ENABLE", "DISABLE"):
         x = CHANNEL[net]
         _, stub = at(OUTPUT, 0.0, OUTPUT_STUB[net])
         _, line = at(REFERENCE, 0.0, REFERENCE_LINE[net])
         block.run("Metal3", x, stub, x, line, 0.3)
         block.stack(x, line, "Metal2", "Metal3", bottom_pad=False)
-        tap_x, tap_y = at(BIAS, *BIAS_TAP[net])
-        block.stack(tap_x, tap_y, "Metal2", "Metal4", bottom_pad=False)
+        tap_x, row = at(BIAS, *BIAS_TAP[net])
+        block.stack(tap_x, row, "Metal2", "Metal4", bottom_pad=False)
         block.run("Metal4", tap_x, row, x, row, 0.3)
         block.stack(x, row, "Metal3", "Metal4")
 
@@ -232,12 +222,12 @@ def draw(path):
         block.run("Metal4", gain_x, row, trunk, row, 0.4)
 
     x, y = at(BIAS, *BIAS_VDD)
-    block.stack(x, BIAS_VDD_ROW, "Metal1", "Metal3", count=2)
-    block.run("Metal3", x, BIAS_VDD_ROW, vdd_a, BIAS_VDD_ROW, 0.8)
-    x, _ = at(BIAS, *BIAS_VSS)
-    block.stack(x, BIAS_VSS_ROW, "Metal1", "Metal4", count=2)
-    block.run("Metal4", x, BIAS_VSS_ROW, vss_a, BIAS_VSS_ROW, 0.8)
-    block.stack(vss_a, BIAS_VSS_ROW, "Metal3", "Metal4", count=2)
+    block.stack(x, y, "Metal1", "Metal3", count=2)
+    block.run("Metal3", x, y, vdd_a, y, 0.8)
+    x, y = at(BIAS, *BIAS_VSS)
+    block.stack(x, y, "Metal1", "Metal4", count=2)
+    block.run("Metal4", x, y, vss_a, y, 0.8)
+    block.stack(vss_a, y, "Metal3", "Metal4", count=2)
 
     _, y = at(REFERENCE, 0.0, REFERENCE_VDD)
     block.stack(vdd_a, y, "Metal1", "Metal3", count=2)
