@@ -41,11 +41,14 @@ Design).
     SENSE_N --R3 100k--+--R4 50k--------------------------------------------+
 
 Every figure below names the run that made it and its view. "Extracted"
-means the five leaf blocks simulated from netlists extracted from their
-built GDS (device junctions and wire capacitance, no wire resistance).
-"Model" means the Verilog-A model of section 10. The EN buffer's thresholds
-and the switches' leakage and capacitance in section 11 come from the
-schematic, and say so; no other figure does. The runs are listed in the table below.
+means the flat extracted ls_amplifier (its four blocks and the wiring
+between them) and the extracted ls_network, both from their built GDS,
+under the hand-written lantern_sense level (device junctions and wire
+capacitance, no wire resistance). The wiring between ls_amplifier and
+ls_network is covered by the macro's own row in section 9. "Model" means
+the Verilog-A model of section 10. The EN buffer's thresholds and the
+switches' leakage and capacitance in section 11 come from the schematic
+and say so. No other figure does. The runs are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -56,15 +59,15 @@ schematic, and say so; no other figure does. The runs are listed in the table be
      - View
      - Result
    * - A
-     - ``signoff run signoff/lantern_sense.toml`` (17:50)
+     - ``signoff run signoff/lantern_sense.toml`` (19:29)
      - extracted, model
-     - SIGNOFF OPEN, shutdown pending
+     - SIGNOFF OPEN, shutdown pending, 4 of 4 planted faults caught
    * - B
-     - ``signoff sim signoff/lantern_sense.toml noise --corner typical,slow_cold,fast_hot`` (17:54)
+     - ``signoff sim signoff/lantern_sense.toml noise --corner typical,slow_cold,fast_hot`` (19:39)
      - extracted
      - figures only
    * - C
-     - ``make supply-noise`` (18:02)
+     - ``make supply-noise`` (19:41)
      - model, extracted at typical
      - figures only
    * - D
@@ -73,10 +76,13 @@ schematic, and say so; no other figure does. The runs are listed in the table be
      - extracted network
      - figures only
    * - E
-     - ``signoff sim signoff/lantern_sense.toml ground margins --at ground_freq=1e3``
-       and ``make crossings`` (17:53)
+     - ``make crossings``,
+       ``signoff sim signoff/lantern_sense.toml ground --corner typical,slow_cold,fast_hot --at ground_freq=1e3``,
+       ``signoff sim signoff/lantern_sense.toml margins`` and
+       ``signoff sim crossings/crossings.toml margins``, each with ``--corner``
+       set to one corner or crossing (19:35)
      - extracted
-     - figures only, SIGNOFF FAIL on the shutdown row alone
+     - figures only, SIGNOFF OPEN with the shutdown row pending at the ff crossings
 
 2 Pins
 ======
@@ -111,6 +117,10 @@ The IP has the seven pins below.
    * - EN
      - input
      - enable, active high, CMOS levels referred to VDD and VSS
+
+The xschem symbol ``ip/lantern_sense.sym`` has the seven pins in the order
+of the subcircuit, which ``tests/test_symbol.py`` checks by netlisting a
+schematic that places it with xschem.
 
 3 Operating conditions
 ======================
@@ -181,7 +191,7 @@ passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). Input edges are
 ============================
 
 Every row of the specification is listed below with its limit and its
-figure at each corner, from run A on the extracted blocks, followed by the
+figure at each corner, from run A on the extracted view, followed by the
 project's own rows. A blank corner is one at which the specification does
 not set the row. Two rows are stretch rows, which are printed and gate
 nothing.
@@ -228,15 +238,15 @@ nothing.
      - extracted
    * - phase_margin, difference configuration, worse of SENSE_P = 0.5 and 1.1 V
      - at least 60 deg
-     - 84.8 deg
-     - 88.7 deg
-     - 79.1 deg
+     - 84.3 deg
+     - 88.3 deg
+     - 78.6 deg
      - extracted
    * - settling, 0.25 V output step to 1 mV, worst of five edges
      - at most 1.5 us
      - 0.36 us
      - 0.50 us
-     - 0.24 us
+     - 0.23 us
      - extracted
    * - supply_rejection, VDD to OUT at 1 kHz
      - at least 50 dB
@@ -250,11 +260,11 @@ nothing.
      - 70.2 dB
      - 68.3 dB
      - extracted
-   * - startup, bias error after a 10 us supply ramp
+   * - startup, reference and quiescent current after a 10 us supply ramp against the operating point
      - at most 1 %
-     - 3.7e-5 %
-     - 1.6e-5 %
-     - 1.2e-5 %
+     - 2.9e-5 %
+     - 5.6e-6 %
+     - 8.7e-6 %
      - extracted
    * - quiescent_current, less load and network
      - at most 240 uA
@@ -264,27 +274,27 @@ nothing.
      - extracted
    * - model_settling, model against transistors, settling time
      - at most 15 %
-     - 5.7 %
-     - 9.4 %
-     - 13.4 %
+     - 5.8 %
+     - 9.5 %
+     - 14.5 %
      - model against extracted
    * - supply_rejection_100k (own), VDD to OUT at 100 kHz
      - at least 50 dB
-     - 60.1 dB
-     - 57.7 dB
-     - 61.0 dB
+     - 59.9 dB
+     - 57.5 dB
+     - 60.7 dB
      - extracted
    * - supply_rejection_1m (own), VDD to OUT at 1 MHz
      - at least 30 dB
-     - 40.4 dB
-     - 38.3 dB
-     - 41.6 dB
+     - 40.2 dB
+     - 38.1 dB
+     - 41.4 dB
      - extracted
    * - supply_step (own), OUT excursion after 60 mV of VDD in 10 ns, SENSE_P = 1.1 V, worse edge
      - at most 10 mV
-     - 6.4 mV
-     - 7.1 mV
-     - 5.7 mV
+     - 6.5 mV
+     - 7.2 mV
+     - 5.8 mV
      - extracted
    * - unity_gain_frequency (own), worse of SENSE_P = 0.5 and 1.1 V
      - at least 3 MHz
@@ -294,21 +304,21 @@ nothing.
      - extracted
    * - enable (own), EN to 0.7 VDD until OUT stays within 1 mV, worse of SENSE_P = 0.5 and 1.1 V
      - at most 10 us
-     - 1.20 us
-     - 1.60 us
-     - 1.02 us
+     - 1.32 us
+     - 1.76 us
+     - 1.11 us
      - extracted
    * - enable_after_pulse (own), EN low for 100 ns and for 1 us, SENSE_P = 1.1 V, worse
      - at most 10 us
-     - 1.14 us
-     - 1.21 us
-     - 0.96 us
+     - 1.17 us
+     - 1.08 us
+     - 1.03 us
      - extracted
    * - enable_during_ramp (own), EN rising halfway up a 10 us supply ramp, SENSE_P = 1.1 V
      - at most 10 us
-     - 2.42 us
-     - 3.28 us
-     - 1.35 us
+     - 2.56 us
+     - 3.35 us
+     - 1.49 us
      - extracted
    * - shutdown (own), VDD current with EN at 0.3 VDD, 20 us after EN falls
      - at most 1 uA
@@ -321,9 +331,12 @@ The own rows come from the plan's sections on supply rejection above the
 loop crossover and on the power-down mode, and are judged like the
 specification's. The shutdown row is missed at fast_hot and stands in
 signoff/pending with its best figure after three recorded attempts
-(section 11). The supply-step bench prints OUT's time back within 1 mV
-beside the excursion, 0.076, 0.088 and 0.045 us at the three corners. The further figures below come from the
-same run unless stated.
+(section 11). The startup row compares the reference current and the IP's
+quiescent current after the ramp with the operating point, because the four
+blocks of the flat assembly share one supply (design note 37). The
+supply-step bench prints OUT's time back within 1 mV beside the excursion,
+0.051, 0.088 and 0.046 us at the three corners. The further figures below
+come from the same run unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -345,30 +358,30 @@ same run unless stated.
      - 7.07 MHz
      - A, extracted (aol bench)
    * - Slew rate, rising and falling
-     - 2.61, 2.14 V/us
+     - 2.60, 2.14 V/us
      - 2.07, 1.63 V/us
      - 3.44, 3.06 V/us
      - A, extracted (model bench)
    * - Loop crossover, SENSE_P = 0.5 V
-     - 2.91 MHz
+     - 2.90 MHz
      - 2.27 MHz
-     - 3.81 MHz
+     - 3.80 MHz
      - A, extracted (loop bench)
    * - Phase lag of 135 deg (output pole estimate), SENSE_P = 0.5 V
-     - 13.9 MHz
      - 13.7 MHz
-     - 13.9 MHz
+     - 13.6 MHz
+     - 13.6 MHz
      - A, extracted (loop bench)
    * - Feedback pole at INN, ratio to the crossover, lag at the crossover
-     - 12.3 MHz, 4.2, 12.5 deg
-     - 11.6 MHz, 5.1, 10.5 deg
-     - 12.9 MHz, 3.4, 15.4 deg
+     - 12.0 MHz, 4.1, 12.9 deg
+     - 11.3 MHz, 5.0, 10.8 deg
+     - 12.6 MHz, 3.3, 15.8 deg
      - A, extracted (loop bench)
    * - Gain margin and its frequency, worse of SENSE_P = 0.5 and 1.1 V
-     - 13.7 dB, 24.3 MHz
-     - 12.7 dB, 22.7 MHz
-     - 14.2 dB, 26.1 MHz
-     - loop bench by signoff sim after run A, extracted
+     - 13.8 dB, 24.2 MHz
+     - 12.9 dB, 22.6 MHz
+     - 14.3 dB, 25.9 MHz
+     - A, extracted (loop bench)
    * - Input offset at SENSE_P = 0.8 V, no mismatch
      - -30 uV
      - -23 uV
@@ -393,18 +406,19 @@ same run unless stated.
 The compensation is 10 pF from OUT to CN, so the slew rate is the tail
 current over 10 pF in both directions and the unity-gain frequency is
 about gm1 over 2 pi times 10 pF. The feedback pole at INN, R3 parallel with
-R4 against the input pair's capacitance, lies 3.4 crossovers out at
-fast_hot, short of the eight crossovers that the plan asks for. The phase
-margin includes its lag, and matched capacitors across R2 and R4 are not
-built.
+R4 against the input pair's capacitance, lies 3.3 crossovers out at
+fast_hot, short of the eight crossovers that the plan asks for. The INN run
+of the assembly lowers it by about 2.5 % (design note 34). The phase margin
+includes its lag, and matched capacitors across R2 and R4 are not built.
 
 The crossings of run E (ff at 100 C and 1.14 V with bcs passives, ss at
 0 C and 1.26 V, and both process extremes against the opposite passives)
 met every row of the aol, loop, psrr, supply_step, startup and enable
-benches, with at least 73.0 dB of gain, 79.9 deg of phase margin, 83.7 dB
-of supply rejection at 1 kHz, 58.7 dB at 100 kHz and 39.7 dB at 1 MHz, at
-most 6.8 mV of supply step and at most 1.35 us of enable time. The
-shutdown row was missed at both ff crossings (1.19 and 1.27 uA), for the
+benches, with at least 73.0 dB of gain, 79.4 deg of phase margin, 83.7 dB
+of supply rejection at 1 kHz, 58.5 dB at 100 kHz and 39.5 dB at 1 MHz, at
+most 6.9 mV of supply step and at most 1.54 us of enable time. The
+reference current ranged from 3.75 to 6.95 uA over the crossings. The
+shutdown row was missed at both ff crossings (1.20 and 1.27 uA), for the
 cause given in section 11, and met at the ss ones (0.021 and 0.013 uA). The
 least saturation margin at the crossings was 20.3 mV.
 
@@ -461,9 +475,9 @@ table below.
      - Measured, sensed
    * - Input offset
      - 4.5 mV sigma (1.5 mV times 1.5 times 2)
-     - offset sigma 0.98 mV over 40 samples at slow_cold (INP - INN at
+     - offset sigma 1.00 mV over 40 samples at slow_cold (INP - INN at
        mid-scale, run A)
-     - 2.9 mV sigma
+     - 3.0 mV sigma
    * - Resistor ratios R2/R1 and R4/R3
      - 0.8 mV sigma at 0.1 % each
      - ratio sigma 0.077 % and 0.070 % over 40 samples at slow_cold (run D)
@@ -483,7 +497,7 @@ table below.
        ground rejection of 68.3 dB or more at 1 kHz (run E)
      - 0.04 mV
 
-The 40-sample run gives a worst sample of 6.98 mV and a sigma of 2.97 mV for
+The 40-sample run gives a worst sample of 6.33 mV and a sigma of 3.09 mV for
 the signed worst error of each sample, against the budget's 4.6 mV sigma.
 All 40 samples lie within 20 mV.
 
@@ -523,25 +537,26 @@ so the integral runs from 10 Hz to 10 MHz, past the loop's crossover of
      - 113 nV/rtHz
      - 122 nV/rtHz
    * - RMS, 10 Hz to 10 MHz
-     - 321 uV
+     - 322 uV
      - 310 uV
-     - 365 uV
+     - 366 uV
    * - Share of the network's 12 rppd units in the integrated noise
-     - 41.5 %
-     - 36.2 %
-     - 46.5 %
+     - 41.3 %
+     - 36.1 %
+     - 46.3 %
 
 The kit's rppd units make noise in .noise. One unit alone (24.8 kohm at
 typical) gives 20.3 nV/rtHz, which is its 4kTR density to within the
-printed digits at every corner, and the network's units carry 36 to 47 %
+printed digits at every corner, and the network's units carry 36 to 46 %
 of the integrated output noise. The wider loop bandwidth of the 10 pF
-compensation raised the RMS noise from 240 to 286 uV to the figures above.
+compensation accounts for the rise from the 240 to 286 uV RMS of the
+earlier compensation.
 The RMS noise is below 2 % of the 20 mV error limit.
 
 8 Supply-noise records
 ======================
 
-Run C (18:02) adds band-limited white noise of 10 mV RMS from 1 kHz to
+Run C (19:41) adds band-limited white noise of 10 mV RMS from 1 kHz to
 10 MHz to VDD (numpy default_rng(1), 100,000 samples at 20 ns, 2 ms, a seeded
 PWL source) and runs the fitted model of each corner with the extracted
 network for the whole 2 ms at SENSE_P = 0.5 and 1.1 V. The error is referred
@@ -559,46 +574,46 @@ results are given below.
      - View
    * - typical
      - 0.5 V
-     - 0.77 mV
-     - 3.83 mV
+     - 0.80 mV
+     - 3.97 mV
      - model
    * - typical
      - 1.1 V
-     - 0.77 mV
-     - 3.83 mV
+     - 0.80 mV
+     - 3.97 mV
      - model
    * - slow_cold
      - 0.5 V
-     - 0.84 mV
-     - 4.17 mV
+     - 0.87 mV
+     - 4.31 mV
      - model
    * - slow_cold
      - 1.1 V
-     - 0.84 mV
-     - 4.17 mV
+     - 0.87 mV
+     - 4.31 mV
      - model
    * - fast_hot
      - 0.5 V
-     - 0.70 mV
-     - 3.48 mV
+     - 0.73 mV
+     - 3.65 mV
      - model
    * - fast_hot
      - 1.1 V
-     - 0.70 mV
-     - 3.48 mV
+     - 0.73 mV
+     - 3.65 mV
      - model
 
-The peak error stays under 4.2 mV at every corner, within the 20 mV error
+The peak error stays under 4.4 mV at every corner, within the 20 mV error
 limit of the specification, where the compensation to CP gave 10.1 to
 10.2 mV RMS and 43.9 to 45.1 mV of peak. The supply rejection above the
 crossover (38 dB or more at 1 MHz, section 4) keeps most of a disturbance
 above 1 MHz off OUT. The records of the circuit before the power-down
-change gave 5.5 to 6.0 mV of peak. With the switches in place, the fitted
-supply path's zero moved from 2.3 to 4.5 MHz and its pole from 10.6 to
-18.5 MHz at typical (section 10), so less of the noise between 2 and
-10 MHz reaches OUT.
+change gave 5.5 to 6.0 mV of peak. Since the power-down change the fitted
+supply path's zero lies at 4.35 MHz at typical, against 2.3 MHz before,
+and its pole at 17.5 MHz, against 10.6 MHz (section 10), so less of the
+noise between 2 and 10 MHz reaches OUT.
 
-The first 50 us of the same record were run on the extracted transistors at
+The first 50 us of the same record were run on the extracted view at
 typical and on the model. The table below compares them.
 
 .. list-table::
@@ -611,30 +626,33 @@ typical and on the model. The table below compares them.
      - Difference, RMS
      - Share of the error
    * - 0.5 V
-     - 0.789, 2.79 mV
-     - 0.777, 2.85 mV
+     - 0.818, 2.89 mV
+     - 0.808, 2.97 mV
      - 0.070 mV
-     - 8.9 %
+     - 8.6 %
    * - 1.1 V
-     - 0.793, 2.82 mV
-     - 0.777, 2.85 mV
+     - 0.821, 2.92 mV
+     - 0.808, 2.97 mV
      - 0.071 mV
-     - 9.0 %
+     - 8.7 %
 
 9 Layout and area
 =================
 
-Each leaf block is drawn by one KLayout script from the kit's PCells and
-passes DRC and LVS in its own sign-off configuration. The areas are the
-bounding boxes of the built GDS, from each block's own sign-off run of
-2026-12-25, and are listed below. A top-level assembly of the five blocks is
-not drawn.
+Each leaf block is drawn by one KLayout script from the kit's PCells. The
+two assembly levels place the built GDS of the levels below and draw
+straight Metal3 and Metal4 runs between them, with no router. ls_amplifier
+places the four amplifier blocks, and lantern_sense places ls_amplifier
+against ls_network and carries the pins to its top edge. Every level passes
+DRC and LVS in its own sign-off configuration. The areas are the bounding
+boxes of the built GDS, from each level's own sign-off run of 2026-12-25,
+and are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 15 40
+   :widths: 18 25 22 35
 
-   * - Block
+   * - Level
      - Script
      - Area
      - View
@@ -658,15 +676,107 @@ not drawn.
      - layout/ls_network.py
      - 11097 um2
      - doc/layout_ls_network.png
+   * - ls_amplifier
+     - layout/ls_amplifier.py
+     - 32002 um2
+     - doc/layout_ls_amplifier.png
+   * - lantern_sense
+     - layout/lantern_sense.py
+     - 45653 um2, 213.51 by 213.82 um
+     - doc/layout_lantern_sense.png
 
-The blocks add up to 33567 um2, of which the two MIM units take about
-6,700 um2. The power-down change shrank ls_reference, whose 16 um NMOS
-units became 4 um ones, although the EN buffer and the start-up switch
-added a row of long thin devices, and the six switches of ls_bias made it
-4 um taller. Returning the compensation to CN alone removed two of the four
-units that ls_output had and 7864 um2 of its area. The input pair is a common-centroid array with dummies in its
-own n-well, and the network's units are interdigitated with a dummy at
-each end.
+The macro takes 0.0457 mm2 of the 0.05 mm2 budget of the IP. The leaf
+blocks add up to 33567 um2, of which the two MIM units take about
+6,700 um2, and the rest of the macro is wiring and spacing between the
+blocks. The power-down change shrank ls_reference, whose 16 um NMOS units
+became 4 um ones, although the EN buffer and the start-up switch added a
+row of long thin devices, and the six switches of ls_bias made it 4 um
+taller. Returning the compensation to CN alone removed two of the four
+units that ls_output had and 7864 um2 of its area. The input pair is a
+common-centroid array with dummies in its own n-well, and the network's
+units are interdigitated with a dummy at each end.
+
+The wiring of the assembly levels follows three rules:
+
+- INP and INN run as a pair of equal length, 218.98 um each from the top
+  of ls_gain to the edge of ls_network, and ``layout/lantern_sense.py``
+  stops with an error if the two lengths differ.
+- R4 returns from OUT at the OUT pin. The amplifier's output and the
+  network's OUT reach the pin on two separate Metal3 runs.
+- ls_output's supply enters on its own strap, which meets the strap of the
+  other three blocks only in the VDD and VSS pins.
+
+The macro's pins are listed below. All lie on Metal3 at the top edge,
+0.8 um deep, as in the LEF abstract ``build/gds/lantern_sense.lef``, and
+the x position is the centre of the pin from the macro's left edge. OUT
+is wider than the other signal pins, because the amplifier's output and R4
+both land on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - x centre
+     - Width
+   * - VDD
+     - 37.35 um
+     - 3.5 um
+   * - VSS
+     - 41.65 um
+     - 3.5 um
+   * - EN
+     - 80.03 um
+     - 0.4 um
+   * - OUT
+     - 155.36 um
+     - 4.5 um
+   * - SENSE_N
+     - 158.61 um
+     - 0.4 um
+   * - SENSE_P
+     - 159.81 um
+     - 0.4 um
+   * - VREF
+     - 161.01 um
+     - 0.4 um
+
+Each assembly level has a row of its own in its configuration, and the
+macro's configuration also checks the LEF abstract. The rows are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 12 16
+
+   * - Row, configuration
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - View
+   * - amplifier_current, supply current of ls_amplifier alone at a noise
+       gain of 1.5 and OUT at 0.6 V, ``signoff run signoff/ls_amplifier.toml``
+     - 87 to 242 uA
+     - 130.7 uA
+     - 90.8 uA
+     - 215.7 uA
+     - ls_amplifier extracted flat
+   * - top_error, transfer error referred to the sensed voltage at
+       SENSE_P = 0.8 V, ``signoff run signoff/lantern_sense_top.toml``
+     - at most 20 mV
+     - 0.030 mV
+     - 0.013 mV
+     - 0.058 mV
+     - whole macro extracted flat
+
+Both runs end in SIGNOFF PASS. The planted layout fault
+``tests/faults/cn_strap_on_cp.patch`` is caught by the LVS of
+ls_amplifier's run, and the LEF check of the macro's run finds seven pins,
+a size of 213.51 by 213.82 um and no metal outside a pin or an
+obstruction. top_error is the only figure that includes the INP, INN and
+OUT runs between ls_amplifier and ls_network, which the hand-written
+lantern_sense level of run A joins ideally.
 
 10 Model
 ========
@@ -688,15 +798,18 @@ vo0 + V(n2) + V(n3). Each input has a capacitance to VSS and one to the
 other input.
 
 The model bench (``model/fit.py``, row model_settling) fits the model at
-each corner from the extracted transistors: the open-loop gain in the
+each corner from the flat extracted ls_amplifier: the open-loop gain in the
 closed loop (gain, two poles and a zero, input capacitances), the open-loop
 DC sweep (offset, limits and knees), the step of the settle bench (slew
 rates), and the VDD-to-OUT sweep at SENSE_P = 0.8 V from 1 kHz to 10 MHz
 (kin, kout and the supply path's zero and pole). It then runs the model
-with the extracted network on the same sweeps and the same step. It fails
-when the open-loop fit is more than 0.5 dB RMS off its band or the supply
-coupling more than 3 dB off the transistors. The fitted parameters of run A
-are given below.
+with the extracted network on the same sweeps and the same step. The model
+runs take a copy of the sign-off netlist without the extracted
+ls_amplifier, because ngspice keeps the first definition of a subcircuit
+and ignores the model's (design note 36). The bench fails when the
+open-loop fit is more than 0.5 dB RMS off its band or the supply coupling
+more than 3 dB off the transistors. The fitted parameters of run A are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -723,11 +836,11 @@ are given below.
      - 4.86 MHz
      - 6.58 MHz
    * - Open-loop fit, RMS off the transistors
-     - 0.067 dB
-     - 0.037 dB
-     - 0.088 dB
+     - 0.068 dB
+     - 0.038 dB
+     - 0.090 dB
    * - sr_rise, sr_fall
-     - 2.61, 2.14 V/us
+     - 2.60, 2.14 V/us
      - 2.07, 1.63 V/us
      - 3.44, 3.06 V/us
    * - vos
@@ -743,17 +856,17 @@ are given below.
      - 125, 347 mV
      - 200, 324 mV
    * - ccm, cdif, input capacitances
-     - 0.123, 0.123 pF
-     - 0.120, 0.115 pF
-     - 0.126, 0.134 pF
+     - 0.131, 0.126 pF
+     - 0.128, 0.118 pF
+     - 0.134, 0.137 pF
    * - kin, kout, supply coupling
-     - -4.3e-5, 0.0277
-     - -3.5e-5, 0.0284
-     - -1.4e-5, 0.0331
+     - -4.3e-5, 0.0283
+     - -3.5e-5, 0.0290
+     - -1.4e-5, 0.0340
    * - fzs, fps, supply path's zero and pole
-     - 4.47, 18.5 MHz
-     - 4.11, 19.2 MHz
-     - 7.78, 35.0 MHz
+     - 4.35, 17.5 MHz
+     - 4.00, 18.1 MHz
+     - 7.50, 31.9 MHz
 
 The model reproduces the transistors' offset within 0.1 uV and their upper
 limit within 1.3 mV in its own DC sweep. The model bench and the
@@ -770,35 +883,39 @@ below.
      - slow_cold
      - fast_hot
    * - Worst settling time, extracted
-     - 0.362 us
-     - 0.501 us
-     - 0.240 us
+     - 0.360 us
+     - 0.498 us
+     - 0.235 us
    * - Worst settling time, model
-     - 0.351 us
-     - 0.467 us
-     - 0.244 us
+     - 0.348 us
+     - 0.465 us
+     - 0.241 us
    * - settle_error_pct, worst of five edges
-     - 5.7 %
-     - 9.4 %
-     - 13.4 %
+     - 5.8 %
+     - 9.5 %
+     - 14.5 %
    * - Largest supply-coupling difference, 1 kHz to 10 MHz, SENSE_P = 0.5, 0.8 and 1.1 V
-     - 0.85 dB
+     - 0.84 dB
      - 1.85 dB
-     - 2.54 dB
+     - 2.52 dB
 
 The settling agreement is within the 15 % of model_settling at every
-corner, with 1.6 % to spare at fast_hot, but wider than the 0.9 to 2.8 %
-of the earlier compensation. The difference lies in the move from slewing
-into linear settling of the 0.25 V steps, which the model's single slew
-limit does not reproduce (design note 27), and it grows with the reference
-current at fast_hot (design note 32). The largest supply-coupling
-difference, 2.54 dB at fast_hot against the bound of 3 dB, lies at 1 kHz
+corner, with 0.5 % to spare at fast_hot, but wider than the 0.9 to 2.8 %
+of the earlier compensation. At fast_hot the same bench read 13.4 % on the
+five leaf blocks under hand-written wiring (signoff run of 17:50) and
+reads 14.5 % on the assembly, where the falling edges set the figure. The
+gap lies in the move from slewing into linear settling of the 0.25 V
+steps, which the model's single slew limit does not reproduce (design
+note 27), and it grows with the reference current at fast_hot (design
+note 32). The largest supply-coupling
+difference, 2.52 dB at fast_hot against the bound of 3 dB, lies at 1 kHz
 and SENSE_P = 0.5 V, where the transistors' coupling is -95 dB and depends
 on the level. The planted fault ``tests/faults/tail_two_units.patch`` (two
-tail units in place of six) moves the fitted gain-bandwidth at typical
-from 4.22 to 1.53 MHz and the slew rate from 2.61 to 0.77 V/us (signoff sim
-of the model bench at 18:03 with the patch applied, extracted), and fails
-the unity_gain_frequency row.
+tail units in place of six) lowers the unity-gain frequency to 1.18 to
+2.11 MHz in run A and fails the unity_gain_frequency row. On the five leaf
+blocks under hand-written wiring, the model bench with the patch applied
+(signoff sim at 18:03, extracted) moved the fitted gain-bandwidth at
+typical from 4.22 to 1.53 MHz and the slew rate from 2.61 to 0.77 V/us.
 
 11 Power-down mode
 ==================
@@ -861,7 +978,7 @@ device.
    * - Switch capacitance against the node's, enabled
      - at most 0.54 % on the bias and gate lines, 2.9 % on the start-up node
 
-The mode figures of run A, on the extracted blocks, are listed below. Each
+The mode figures of run A, on the extracted view, are listed below. Each
 time runs from EN's rising edge until OUT stays within 1 mV of its end
 value, and the bench gives its whole window instead when that end value
 lies more than 10 mV from VREF + SENSE_P / 2.
@@ -875,21 +992,21 @@ lies more than 10 mV from VREF + SENSE_P / 2.
      - slow_cold
      - fast_hot
    * - Enable time, EN to 0.7 VDD, SENSE_P = 0.5 and 1.1 V
-     - 1.07, 1.20 us
-     - 1.39, 1.60 us
-     - 0.91, 1.02 us
+     - 1.18, 1.32 us
+     - 1.54, 1.76 us
+     - 1.01, 1.11 us
    * - 100 ns EN pulse low: OUT's departure, time back within 1 mV
-     - 0.44 mV, 0 us
-     - 0.37 mV, 0 us
-     - 3.8 mV, 0.07 us
+     - 0.35 mV, 0 us
+     - 0.30 mV, 0 us
+     - 2.5 mV, 0.03 us
    * - 1 us EN pulse low: OUT's departure, time back within 1 mV
-     - 629 mV, 1.14 us
-     - 592 mV, 1.21 us
-     - 619 mV, 0.96 us
+     - 624 mV, 1.17 us
+     - 514 mV, 1.08 us
+     - 614 mV, 1.03 us
    * - EN rising at 5 us of a 10 us supply ramp, time until OUT settles
-     - 2.42 us
-     - 3.28 us
-     - 1.35 us
+     - 2.56 us
+     - 3.35 us
+     - 1.49 us
    * - VDD current with EN at 0.3 VDD, 20 us after EN falls
      - 0.062 uA
      - 0.013 uA

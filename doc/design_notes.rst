@@ -577,3 +577,75 @@ operating point, takes EN to 0.3 VDD for 21 us and then raises it to
 at typical and 0.92 and 1.02 us at fast_hot (SENSE_P = 0.5 and 1.1 V,
 signoff sim on the extracted blocks), within 0.06 us of the enable row's
 figures. The bench is left as it is, and the variant was not committed.
+
+34 The input pair's wiring lowers the feedback pole
+===================================================
+
+With ls_amplifier drawn, the first loop runs on the flat extracted
+assembly put the feedback pole at INN at 11.8 MHz at typical and 12.4 MHz
+at fast_hot, against 12.3 and 12.9 MHz with the five leaf blocks under
+ideal wiring, and the phase margin fell by about 0.9 deg (signoff sim of the
+loop bench, SENSE_P = 0.5 V). The extracted netlist gave INN 17.9 fF more
+than ls_gain alone. Of that, 10.4 fF was coupling to INP, because the two
+runs lay 1.0 um apart on Metal3 and 1.2 um apart on Metal4 for about
+200 um, and most of the rest was the run's own capacitance to the
+substrate.
+
+Fix: INN steps 2.5 um right above the bias band, the two Metal4 rows lie
+3 um apart, and both runs are 0.3 um wide. At the top level the
+amplifier's OUT rises 5 um clear of INP. The coupling between the inputs
+fell to 5.6 fF, of which 2.2 fF is inside ls_gain, and INN's wiring share
+to about 12 fF. The pole came back to 12.0 and 12.6 MHz and the phase
+margin to 84.3 and 78.6 deg at typical and fast_hot (same bench). The
+remaining 2.5 % is the run's length, which is set by the distance from the
+ls_gain column to the network's pins.
+
+35 A planted fault moved the ls_gain column under the assembly
+==============================================================
+
+The first sign-off run on the assembly did not catch the tail fault: with
+two tail units ls_gain is 4.3 um narrower, so its Metal3 column moved left,
+while layout/ls_amplifier.py had the track positions typed in. The bias
+and gate straps then landed beside their tracks, the patched assembly had
+open nodes, and the aol bench stopped with 'timestep too small', which is
+no catch.
+
+Fix: the assembly script reads each track's position and top from the
+labels of the built ls_gain GDS. The assembly drawn this way equals the
+earlier one shape for shape (XOR of the two GDS), and the sign-off run
+with only the faults caught all four planted faults.
+
+36 A second ls_amplifier definition is ignored
+==============================================
+
+The sign-off netlist now defines ls_amplifier itself, as the flat
+extracted assembly, ahead of the fitted model's card, which defines a
+subcircuit of the same name. ngspice keeps the first definition of a
+subcircuit and ignores a later one with no more than a warning in its log
+(a two-resistor deck shows it), so the model runs of the model bench and
+the supply-noise records would have simulated the transistors and shown a
+perfect fit.
+
+Fix: model/fit.py and model/supply_noise.py give the model runs a copy of
+the sign-off netlist without ls_amplifier, and tests check that every view
+defines ls_amplifier exactly once.
+
+37 The flat assembly has one supply
+===================================
+
+The startup bench wired the four amplifier blocks itself, each on a supply
+branch of its own, and compared the reference, gain-stage and output-stage
+currents after the ramp with the operating point. With ls_amplifier
+extracted flat, its blocks share one VDD net and can no longer be given
+branches, and a bench that instantiates the leaves finds no such
+subcircuits in the sign-off netlist.
+
+Fix: the startup bench places the whole IP and compares the reference
+current, read on its replica as before, and the IP's quiescent current,
+the VDD current less what OUT sends into the load and the network. A gain
+or output stage that starts in a wrong state still moves the quiescent
+current. The start-up device is checked as before. The figure read
+2.9e-5, 5.6e-6 and 8.7e-6 % at typical, slow_cold and fast_hot (signoff run
+of 19:29, extracted assembly), and the start-up fault still reads 100 %.
+The per-stage supply currents are given instead by the gain stage's own
+configuration and by ls_amplifier's, which reads 131 uA at typical.

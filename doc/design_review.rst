@@ -47,9 +47,10 @@ yet" stands in signoff/pending until its part exists.
      - Comparing bias voltages with their own later values reads 0% for a
        reference that never starts and for a start-up that never releases.
      - serious
-     - The figure compares the reference, gain-stage and output-stage
-       supply currents at 2 ramp times with an operating point solved at
-       full supply. It reads 100% when the reference current at 6 ramp
+     - The figure compares the reference current and the IP's quiescent
+       current at 2 ramp times with an operating point solved at full
+       supply (per-stage currents until the assembly was drawn, design
+       note 37). It reads 100% when the reference current at 6 ramp
        times leaves its corner window, when the start-up device still
        carries more than 1% of the reference current, or when a current is
        zero, negative or not a number.
@@ -131,11 +132,12 @@ against the benches as built.
      - serious
      - Drawn blocks get configurations of kind analog, and aol, loop and
        settle are run with the extracted ls_gain, ls_output and ls_network.
-     - signoff/lantern_sense.toml gives all five leaf blocks their built
-       GDS with parasitics = "c", so every bench, the mismatch run
-       included, simulates the extracted netlists; open_loop_gain,
-       phase_margin and settling met at every corner in the run of
-       2026-12-25. Each block's own configuration holds it to DRC and LVS.
+     - signoff/lantern_sense.toml gives the drawn ls_amplifier and
+       ls_network their built GDS with parasitics = "c", so every bench,
+       the mismatch run included, simulates the extracted assembly with the
+       wiring between blocks; open_loop_gain, phase_margin and settling met
+       at every corner in the run of 2026-12-25 (19:29). Each level's own
+       configuration holds it to DRC and LVS.
    * - 11
      - An AC signal on SENSE_P moves the input common mode by 2/3 of OUT,
        so the aol reading mixes in the common-mode gain and can pass a
@@ -228,9 +230,12 @@ yet are said to be so, and stand in signoff/pending.
      - ls_amplifier is drawn as its own cell and listed in the sign-off in
        place of its four leaves, so every bench keeps its wiring level and
        probes follow the flat net names.
-     - Not built yet. The assembly is not drawn, and the sign-off
-       simulates the five extracted leaves under the hand-written
-       ls_amplifier and lantern_sense levels (signoff/pending, assembly).
+     - Covered. signoff/lantern_sense.toml lists the drawn ls_amplifier,
+       extracted flat with its wiring, and ls_network. phase_margin
+       (78.6 deg least) and model_settling (14.5 % at worst) are met at
+       every corner, and every bench's reference probe
+       (xdut.xamp.xref_degeneration) reads 4.71, 3.55 and 7.23 uA, inside
+       the corner windows (signoff run of 19:29, extracted assembly).
    * - 16
      - A fault that patches a leaf rebuilds only that leaf's GDS, while an
        assembly GDS would keep its stale copy, so the fault would read as
@@ -238,11 +243,13 @@ yet are said to be so, and stand in signoff/pending.
      - serious
      - Each assembly GDS depends on the GDS that it places, and a fault's
        build names the level that the sign-off simulates.
-     - Today the sign-off lists the leaves, and each fault that patches a
-       layout script rebuilds that leaf (make build/gds/ls_reference.gds,
-       make build/gds/ls_gain.gds); all three circuit faults are caught in
-       the sign-off run. The dependency of the assembly levels is not
-       built yet (signoff/pending, assembly).
+     - Covered. The Makefile rebuilds ls_amplifier after any GDS that it
+       places and lantern_sense after ls_amplifier, and the faults that
+       patch a layout script build make build/gds/ls_amplifier.gds. All
+       four circuit faults are caught on the assembled netlist in the
+       signoff run of 19:29, the tail fault after the assembly learned to
+       follow ls_gain's column (design note 35). The planted layout fault
+       of ls_amplifier is caught by its LVS.
    * - 17
      - A plain inverter on EN draws about 4 uA per square at 0.3 VDD at
        fast_hot, four times the shutdown limit, and toggles on a slow or
@@ -251,9 +258,9 @@ yet are said to be so, and stand in signoff/pending.
      - The EN buffer starts with a Schmitt trigger of long-channel devices
        that draws under 0.2 uA anywhere in the legal low and high ranges.
      - Covered. The shutdown row at every corner with EN at 0.3 VDD and the
-       enable row with EN at 0.7 VDD (run of 17:50, extracted). The buffer
-       draws about 70 nA at EN = 0.3 VDD and 35 nA at 0.7 VDD at fast_hot
-       (schematic), and the enable row is met at 1.60 us at worst. The
+       enable row with EN at 0.7 VDD (run of 19:29, extracted assembly).
+       The buffer draws about 70 nA at EN = 0.3 VDD and 35 nA at 0.7 VDD at
+       fast_hot (schematic), and the enable row is met at 1.76 us at worst. The
        shutdown row itself is missed at fast_hot, 1.28 uA, by leakage of
        the bias devices and not of the buffer (design note 28).
    * - 18
@@ -267,10 +274,11 @@ yet are said to be so, and stand in signoff/pending.
        crossover, the 135 deg lag frequency and the INN pole with its ratio
        to the crossover and its lag there. The datasheet gives the
        unity-gain frequency, slew rate and crossover at each corner.
-     - phase_margin (79.1 deg least, run of 17:50) and unity_gain_frequency rows; the
-       loop bench's inn_pole_ratio. The INN pole lies at 3.4 times the
-       crossover at fast_hot, short of the eight times asked, with 15.4 deg
-       of lag that the phase margin includes. The matched capacitors across
+     - phase_margin (78.6 deg least, run of 19:29, extracted assembly) and
+       unity_gain_frequency rows; the loop bench's inn_pole_ratio. The INN
+       pole lies at 3.3 times the crossover at fast_hot, short of the eight
+       times asked, with 15.8 deg of lag that the phase margin includes,
+       the INP and INN runs of the assembly included (design note 34). The matched capacitors across
        R2 and R4 are not built (design note 21).
    * - 19
      - When EN falls at SENSE_P = 1.1 V the compensation pushes the floating
@@ -279,6 +287,6 @@ yet are said to be so, and stand in signoff/pending.
      - No circuit change. The shutdown bench prints the lowest CN voltage
        after EN falls.
      - Covered. The shutdown bench prints cn_min_v at every corner: -0.18,
-       -0.23 and -0.10 V at typical, slow_cold and fast_hot (run of 17:50,
-       extracted), shallower than the -0.25 to -0.45 V estimated, and no row
+       -0.23 and -0.10 V at typical, slow_cold and fast_hot (run of 19:29,
+       extracted assembly), shallower than the -0.25 to -0.45 V estimated, and no row
        moved.

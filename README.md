@@ -4,7 +4,7 @@ lantern-sense is a remote-sense difference amplifier for core-rail telemetry on 
 
     OUT = VREF + (SENSE_P - SENSE_N) / 2        SENSE_P - SENSE_N = 0.5 to 1.1 V
 
-Every block is a hand-written SPICE subcircuit under `ip/`. The five leaf blocks are drawn from the kit's PCells by one short KLayout script each under `layout/`, and every bench of the sign-off simulates their extracted netlists (Magic, device junctions and wire capacitance, no wire resistance). A top-level assembly of the five drawn blocks is not built yet. A Verilog-A model of the amplifier, fitted at each corner from the extracted transistors, is in `model/`.
+Every block is a hand-written SPICE subcircuit under `ip/`, drawn from the kit's PCells by one short KLayout script under `layout/`. Two more scripts assemble them: `layout/ls_amplifier.py` places the four amplifier blocks and draws the wiring between them, and `layout/lantern_sense.py` places the amplifier against the network. The IP is one macro, lantern_sense, of 213.51 by 213.82 um (45,653 um2 against a budget of 0.05 mm2), with its seven pins on Metal3 at the top edge, a LEF abstract written beside its GDS (`build/gds/lantern_sense.lef`) and an xschem symbol (`ip/lantern_sense.sym`) for systems drawn in xschem. Every bench of the sign-off simulates the flat extracted ls_amplifier, its wiring between blocks included, with the extracted ls_network (Magic, device junctions and wire capacitance, no wire resistance). A Verilog-A model of the amplifier, fitted at each corner from the extracted transistors, is in `model/`.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst): electrical characteristics at every corner, performance curves, the error budget against its measured parts, output noise, supply-noise records on the model, layout and area, the model's fitted parameters, and the power-down mode.
 
@@ -24,29 +24,29 @@ The amplifier follows the Low-Voltage Op-Amp Design Report (Part 1: Biasing Circ
                        |    +------------------------------------------+    |
     SENSE_N --R3 100k--+--R4 50k--------------------------------------------+
 
-The blocks are listed in the table below. The gain-stage and output-stage supply currents are from the operating point of the startup bench at typical (SENSE_P = 0.8 V, OUT = 0.5 V), the reference current from every bench, and the bias current is what remains of the iq figure, all on the extracted netlists (`signoff run signoff/lantern_sense.toml`, 2026-12-25, 17:50). The areas are the bounding boxes of the built GDS, from each block's own configuration.
+The blocks are listed in the table below. The reference current and the quiescent current (iq) come from `signoff run signoff/lantern_sense.toml` of 2026-12-25 (19:29) on the extracted assembly, and the gain-stage and ls_amplifier currents from their own configurations (`signoff run signoff/ls_gain.toml`, SENSE_P = 0.8 V in the closed IP, and `signoff run signoff/ls_amplifier.toml`, ls_amplifier alone at a noise gain of 1.5 with OUT at 0.6 V, both of 2026-12-25 and extracted, at typical). ls_bias and ls_output have no supply current of their own in the flat assembly. The areas are the bounding boxes of the built GDS, from each level's own configuration.
 
 | Block | File | Content | Supply current, typical | Layout, area |
 |---|---|---|---|---|
 | ls_reference | ip/ls_reference.spice | beta multiplier on rppd, three-transistor start-up, EN Schmitt trigger and inverter, power-down switches | 2 x 4.71 uA | layout/ls_reference.py, 2665 um2 |
-| ls_bias | ip/ls_bias.spice | wide-swing cascode bias, floating-source bias stacks, power-down switches | 35 uA | layout/ls_bias.py, 2827 um2 |
+| ls_bias | ip/ls_bias.spice | wide-swing cascode bias, floating-source bias stacks, power-down switches | | layout/ls_bias.py, 2827 um2 |
 | ls_gain | ip/ls_gain.spice | PMOS pair in its own n-well, NMOS sinks and cascodes, PMOS cascode load, left floating source | 38.4 uA | layout/ls_gain.py, 6090 um2 |
-| ls_output | ip/ls_output.spice | right floating source, class-AB output, 10 pF MIM from OUT to CN, GP and GN power-down switches | 101 uA, of which 53 uA go to the load and network | layout/ls_output.py, 10888 um2 |
+| ls_output | ip/ls_output.spice | right floating source, class-AB output, 10 pF MIM from OUT to CN, GP and GN power-down switches | | layout/ls_output.py, 10888 um2 |
 | ls_network | ip/ls_network.spice | R1 to R4 as strings of one 25 kohm rppd unit | | layout/ls_network.py, 11097 um2 |
-| ls_amplifier | ip/ls_amplifier.spice | wiring of the four amplifier blocks | | not drawn |
-| lantern_sense | ip/lantern_sense.spice | ls_amplifier and ls_network | 131 uA less load and network (iq) | not drawn |
+| ls_amplifier | ip/ls_amplifier.spice | the four amplifier blocks and the wiring between them | 131 uA less load and feedback | layout/ls_amplifier.py, 32002 um2 |
+| lantern_sense | ip/lantern_sense.spice, ip/lantern_sense.sym | ls_amplifier and ls_network, the macro | 131 uA less load and network (iq) | layout/lantern_sense.py, 45653 um2 |
 
-The top cell has the pins below.
+The macro has the pins below, all on Metal3 at its top edge, 0.8 um deep. The x position is the centre of the pin from the macro's left edge, as in the LEF abstract.
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD | supply | 1.14 to 1.26 V |
-| VSS | supply | local ground, also the substrate |
-| SENSE_P | input | rail at the die |
-| SENSE_N | input | remote ground |
-| VREF | input | 0.1 V reference, sinks up to 7 uA from R2 |
-| OUT | output | to the ADC |
-| EN | input | enable, active high: high at least 0.7 VDD, low at most 0.3 VDD |
+| Pin | Direction | Function | x, width |
+|---|---|---|---|
+| VDD | supply | 1.14 to 1.26 V | 37.35 um, 3.5 um |
+| VSS | supply | local ground, also the substrate | 41.65 um, 3.5 um |
+| SENSE_P | input | rail at the die | 159.81 um, 0.4 um |
+| SENSE_N | input | remote ground | 158.61 um, 0.4 um |
+| VREF | input | 0.1 V reference, sinks up to 7 uA from R2 | 161.01 um, 0.4 um |
+| OUT | output | to the ADC; the amplifier's output and R4 meet only here | 155.36 um, 4.5 um |
+| EN | input | enable, active high: high at least 0.7 VDD, low at most 0.3 VDD | 80.03 um, 0.4 um |
 
 ## 2 Power-down mode
 
@@ -62,118 +62,135 @@ EN high (at least 0.7 VDD) runs the IP. EN low (at most 0.3 VDD) turns every cur
 
 With EN low, OUT is not driven and rests on the network and the load, through R4 and R3 to SENSE_N (OUT within 0.4 mV of SENSE_N 20 us after EN falls in the shutdown bench). When EN rises, the switches let go and the start-up restarts the reference from its all-off state, as after a supply ramp. The switches are sized for leakage and capacitance: at fast_hot, enabled, each leaks at most 0.17 % of the least branch current on its node and adds at most 0.54 % to the node's capacitance, and 2.9 % on the start-up node (operating point on the schematic, read device by device).
 
-The mode figures are listed below, from the sign-off run of section 3, on the extracted blocks.
+The mode figures are listed below, from the sign-off run of section 3, on the extracted assembly.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| enable time, EN to 0.7 VDD, SENSE_P = 0.5 and 1.1 V | 1.07, 1.20 us | 1.39, 1.60 us | 0.91, 1.02 us |
-| OUT after a 100 ns EN pulse low: departure, time back within 1 mV | 0.44 mV, 0 us | 0.37 mV, 0 us | 3.8 mV, 0.07 us |
-| OUT after a 1 us EN pulse low: departure, time back within 1 mV | 629 mV, 1.14 us | 592 mV, 1.21 us | 619 mV, 0.96 us |
-| EN rising at 5 us of a 10 us supply ramp, time until OUT stays within 1 mV | 2.42 us | 3.28 us | 1.35 us |
+| enable time, EN to 0.7 VDD, SENSE_P = 0.5 and 1.1 V | 1.18, 1.32 us | 1.54, 1.76 us | 1.01, 1.11 us |
+| OUT after a 100 ns EN pulse low: departure, time back within 1 mV | 0.35 mV, 0 us | 0.30 mV, 0 us | 2.5 mV, 0.03 us |
+| OUT after a 1 us EN pulse low: departure, time back within 1 mV | 624 mV, 1.17 us | 514 mV, 1.08 us | 614 mV, 1.03 us |
+| EN rising at 5 us of a 10 us supply ramp, time until OUT stays within 1 mV | 2.56 us | 3.35 us | 1.49 us |
 | VDD current with EN at 0.3 VDD | 0.062 uA | 0.013 uA | 1.28 uA |
 
 The buffer filters a 100 ns pulse, because its long input devices charge the DISABLE line too slowly to reach its threshold (design note 29), so the 1 us pulse is run beside it and turns the IP fully off and back on. The shutdown current misses 1 uA at fast_hot. The low-threshold bias NMOS that the switches leave at zero gate voltage with the whole supply across them leak 20 to 40 nA per micrometre of width at 100 C, and three recorded attempts brought the figure from 2.34 to 1.28 uA at best (design note 28).
 
-The enable bench starts from the off state, whose operating point ngspice reaches only through its transient fallback, because some nodes have no DC path with every device off. Starting instead from the enabled state and holding EN low for 21 us changed the enable times by at most 0.06 us (design note 33).
+The enable bench starts from the off state, whose operating point ngspice reaches only through its transient fallback, because some nodes have no DC path with every device off. On the five leaf blocks under ideal wiring, before the assembly was drawn, starting instead from the enabled state and holding EN low for 21 us changed the enable times by at most 0.06 us (design note 33); that check was not repeated on the assembly.
 
 ## 3 Results
 
-The table gives every row of the specification and the project's own rows. Each figure comes from `signoff run signoff/lantern_sense.toml` of 2026-12-25 (17:50), with all five leaf blocks extracted from their built GDS (parasitics = "c"), at the typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives) corners. No figure below comes from the schematic; model_settling compares the model with the extracted blocks.
+The table gives every row of the specification and the project's own rows. Each figure comes from `signoff run signoff/lantern_sense.toml` of 2026-12-25 (19:29) on the extracted assembly: the flat extracted ls_amplifier, its four blocks and the wiring between them, and the extracted ls_network, both from their built GDS (parasitics = "c"), under the hand-written lantern_sense level. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). No figure below comes from the schematic; model_settling compares the model with the extracted assembly.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, transfer error (sensed) | at most 20 mV | 0.070 mV | | | met, extracted |
-| function, transfer error (sensed) | at most 20 mV | 0.070 mV | 0.057 mV | 0.114 mV | met, extracted |
-| transfer_mismatch, share of 40 samples within 20 mV | at least 0.975 | | 1 (worst sample 6.98 mV) | | met, extracted |
-| open_loop_gain, loaded, worse of SENSE_P = 0.5 and 1.1 V | at least 60 dB | 77.6 dB | 79.9 dB | 73.4 dB | met, extracted |
-| open_loop_gain_typical (stretch) | at least 72 dB | 77.6 dB | | | met, extracted |
-| phase_margin, worse of SENSE_P = 0.5 and 1.1 V | at least 60 deg | 84.8 deg | 88.7 deg | 79.1 deg | met, extracted |
-| settling, 0.25 V step to 1 mV | at most 1.5 us | 0.36 us | 0.50 us | 0.24 us | met, extracted |
-| supply_rejection at 1 kHz | at least 50 dB | 83.7 dB | 84.8 dB | 95.0 dB | met, extracted |
-| ground_rejection at 100 kHz (stretch) | at least 40 dB | 69.3 dB | 70.2 dB | 68.3 dB | met, extracted |
-| startup, bias error after a 10 us ramp | at most 1 % | 3.7e-5 % | 1.6e-5 % | 1.2e-5 % | met, extracted |
-| quiescent_current | at most 240 uA | 131 uA | | | met, extracted |
-| model_settling, model against transistors | at most 15 % | 5.7 % | 9.4 % | 13.4 % | met, model against extracted |
-| supply_rejection_100k (own) | at least 50 dB | 60.1 dB | 57.7 dB | 61.0 dB | met, extracted |
-| supply_rejection_1m (own) | at least 30 dB | 40.4 dB | 38.3 dB | 41.6 dB | met, extracted |
-| supply_step (own), 60 mV in 10 ns at SENSE_P = 1.1 V, worse edge | at most 10 mV | 6.4 mV | 7.1 mV | 5.7 mV | met, extracted |
-| unity_gain_frequency (own), worse of SENSE_P = 0.5 and 1.1 V | at least 3 MHz | 5.20 MHz | 3.96 MHz | 7.07 MHz | met, extracted |
-| enable (own), EN to 0.7 VDD until OUT stays within 1 mV, worse of SENSE_P = 0.5 and 1.1 V | at most 10 us | 1.20 us | 1.60 us | 1.02 us | met, extracted |
-| enable_after_pulse (own), EN low for 100 ns and for 1 us, SENSE_P = 1.1 V, worse | at most 10 us | 1.14 us | 1.21 us | 0.96 us | met, extracted |
-| enable_during_ramp (own), EN rising halfway up a 10 us supply ramp, SENSE_P = 1.1 V | at most 10 us | 2.42 us | 3.28 us | 1.35 us | met, extracted |
-| shutdown (own), VDD current with EN at 0.3 VDD, 20 us after EN falls | at most 1 uA | 0.062 uA | 0.013 uA | 1.28 uA | **missed at fast_hot**, extracted, pending |
+| function_typical, transfer error (sensed) | at most 20 mV | 0.070 mV | | | met, extracted assembly |
+| function, transfer error (sensed) | at most 20 mV | 0.070 mV | 0.057 mV | 0.114 mV | met, extracted assembly |
+| transfer_mismatch, share of 40 samples within 20 mV | at least 0.975 | | 1 (worst sample 6.33 mV) | | met, extracted assembly |
+| open_loop_gain, loaded, worse of SENSE_P = 0.5 and 1.1 V | at least 60 dB | 77.6 dB | 79.9 dB | 73.4 dB | met, extracted assembly |
+| open_loop_gain_typical (stretch) | at least 72 dB | 77.6 dB | | | met, extracted assembly |
+| phase_margin, worse of SENSE_P = 0.5 and 1.1 V | at least 60 deg | 84.3 deg | 88.3 deg | 78.6 deg | met, extracted assembly |
+| settling, 0.25 V step to 1 mV | at most 1.5 us | 0.36 us | 0.50 us | 0.23 us | met, extracted assembly |
+| supply_rejection at 1 kHz | at least 50 dB | 83.7 dB | 84.8 dB | 95.0 dB | met, extracted assembly |
+| ground_rejection at 100 kHz (stretch) | at least 40 dB | 69.3 dB | 70.2 dB | 68.3 dB | met, extracted assembly |
+| startup, bias error after a 10 us ramp | at most 1 % | 2.9e-5 % | 5.6e-6 % | 8.7e-6 % | met, extracted assembly |
+| quiescent_current | at most 240 uA | 131 uA | | | met, extracted assembly |
+| model_settling, model against transistors | at most 15 % | 5.8 % | 9.5 % | 14.5 % | met, model against extracted assembly |
+| supply_rejection_100k (own) | at least 50 dB | 59.9 dB | 57.5 dB | 60.7 dB | met, extracted assembly |
+| supply_rejection_1m (own) | at least 30 dB | 40.2 dB | 38.1 dB | 41.4 dB | met, extracted assembly |
+| supply_step (own), 60 mV in 10 ns at SENSE_P = 1.1 V, worse edge | at most 10 mV | 6.5 mV | 7.2 mV | 5.8 mV | met, extracted assembly |
+| unity_gain_frequency (own), worse of SENSE_P = 0.5 and 1.1 V | at least 3 MHz | 5.20 MHz | 3.96 MHz | 7.07 MHz | met, extracted assembly |
+| enable (own), EN to 0.7 VDD until OUT stays within 1 mV, worse of SENSE_P = 0.5 and 1.1 V | at most 10 us | 1.32 us | 1.76 us | 1.11 us | met, extracted assembly |
+| enable_after_pulse (own), EN low for 100 ns and for 1 us, SENSE_P = 1.1 V, worse | at most 10 us | 1.17 us | 1.08 us | 1.03 us | met, extracted assembly |
+| enable_during_ramp (own), EN rising halfway up a 10 us supply ramp, SENSE_P = 1.1 V | at most 10 us | 2.56 us | 3.35 us | 1.49 us | met, extracted assembly |
+| shutdown (own), VDD current with EN at 0.3 VDD, 20 us after EN falls | at most 1 uA | 0.062 uA | 0.013 uA | 1.28 uA | **missed at fast_hot**, extracted assembly, pending |
 
-The verdict of the run is SIGNOFF OPEN: every row is met except shutdown at fast_hot, which stands in `signoff/pending` with its best figure after three recorded attempts (design note 28), and the four planted circuit faults are caught in the same run. The own rows come from the plan's sections on supply rejection above the crossover and on the power-down mode, and are not locked. The supply step bench prints OUT's time back within 1 mV beside its excursion (0.076, 0.088 and 0.045 us). `signoff/pending` also lists the drawn assembly, which is not built yet.
+The verdict of the run is SIGNOFF OPEN: every row is met except shutdown at fast_hot, which stands in `signoff/pending` with its best figure after three recorded attempts (design note 28), and the four planted circuit faults are caught in the same run. The own rows come from the plan's sections on supply rejection above the crossover and on the power-down mode, and are not locked. The supply step bench prints OUT's time back within 1 mV beside its excursion (0.051, 0.088 and 0.046 us).
 
-The rejection rows read their figure at the condition's frequency, and each bench prints the frequency it read (at_hz). The ground rejection at 1 kHz, from `signoff sim` of the ground bench on the same extracted netlists with `--at ground_freq=1e3`, is 69.2, 70.1 and 68.3 dB at typical, slow_cold and fast_hot. It is a figure only: the specification sets ground rejection at 100 kHz.
+The wiring of the assembly moved few figures against the earlier run on the five leaf blocks under ideal wiring (17:50). The phase margin lost about 0.5 deg and the feedback pole at INN 2.5 %, for the capacitance of the INP and INN runs (design note 34). model_settling rose from 13.4 to 14.5 % at fast_hot, within its 15 %. The enable times grew by up to 0.16 us and the start-up figure now compares the reference current and the IP's quiescent current, since the flat assembly has one supply (design note 37).
 
-Further figures from the sign-off run are listed below; the saturation margins come from `signoff sim signoff/lantern_sense.toml margins` at each corner, on the same extracted netlists.
+The rejection rows read their figure at the condition's frequency, and each bench prints the frequency it read (at_hz). The ground rejection at 1 kHz, from `signoff sim` of the ground bench on the same extracted assembly with `--at ground_freq=1e3`, is 69.2, 70.1 and 68.3 dB at typical, slow_cold and fast_hot. It is a figure only: the specification sets ground rejection at 100 kHz.
+
+Further figures from the sign-off run are listed below; the saturation margins come from `signoff sim signoff/lantern_sense.toml margins` at each corner, on the same extracted assembly.
 
 | Figure | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
 | reference current | 4.71 uA | 3.55 uA | 7.23 uA | every bench (iref_ua) |
 | amplifier unity-gain frequency, SENSE_P = 0.5 V | 5.20 MHz | 3.96 MHz | 7.07 MHz | aol |
-| slew rate, rising and falling | 2.61, 2.14 V/us | 2.07, 1.63 V/us | 3.44, 3.06 V/us | model (fitted from the step) |
-| loop crossover, SENSE_P = 0.5 V | 2.91 MHz | 2.27 MHz | 3.81 MHz | loop |
-| phase lag of 135 deg (output pole estimate) | 13.9 MHz | 13.7 MHz | 13.9 MHz | loop |
-| feedback pole at INN, and its ratio to the crossover | 12.3 MHz, 4.2 | 11.6 MHz, 5.1 | 12.9 MHz, 3.4 | loop |
-| gain margin, worse of SENSE_P = 0.5 and 1.1 V, and its frequency | 13.7 dB, 24.3 MHz | 12.7 dB, 22.7 MHz | 14.2 dB, 26.1 MHz | loop (signoff sim after the sign-off run) |
+| slew rate, rising and falling | 2.60, 2.14 V/us | 2.07, 1.63 V/us | 3.44, 3.06 V/us | model (fitted from the step) |
+| loop crossover, SENSE_P = 0.5 V | 2.90 MHz | 2.27 MHz | 3.80 MHz | loop |
+| phase lag of 135 deg (output pole estimate) | 13.7 MHz | 13.6 MHz | 13.6 MHz | loop |
+| feedback pole at INN, and its ratio to the crossover | 12.0 MHz, 4.1 | 11.3 MHz, 5.0 | 12.6 MHz, 3.3 | loop |
+| gain margin, worse of SENSE_P = 0.5 and 1.1 V, and its frequency | 13.8 dB, 24.2 MHz | 12.9 dB, 22.6 MHz | 14.3 dB, 25.9 MHz | loop |
 | least saturation margin, SENSE_P = 0.5 and 1.1 V | 28.5 mV | 21.1 mV | 24.8 mV | margins |
-| input offset sigma, 40 samples | | 0.98 mV | | transfer |
+| input offset sigma, 40 samples | | 1.00 mV | | transfer |
 | VDD current with EN at 0.3 VDD, and with EN high before it falls (load included) | 0.062, 200 uA | 0.013, 160 uA | 1.28, 286 uA | shutdown |
-| lowest CN voltage after EN falls, SENSE_P = 1.1 V | -0.176 V | -0.228 V | -0.097 V | shutdown |
+| lowest CN voltage after EN falls, SENSE_P = 1.1 V | -0.176 V | -0.227 V | -0.098 V | shutdown |
 
-The feedback pole at INN lies 3.4 crossovers out at fast_hot, short of the eight that the plan asks for, and lags 15.4 deg at the crossover. The phase margin includes that lag. The matched capacitors across R2 and R4 that would cancel the pole are not built (design note 21).
+The feedback pole at INN lies 3.3 crossovers out at fast_hot, short of the eight that the plan asks for, and lags 15.8 deg at the crossover. The phase margin includes that lag. The matched capacitors across R2 and R4 that would cancel the pole are not built (design note 21).
 
-`make crossings` runs the aol, loop, psrr, supply_step, startup, enable and shutdown benches at the crossings that CI does not run: ff at 100 C and 1.14 V with bcs passives, ss at 0 C and 1.26 V, ss at 0 C and 1.14 V with bcs passives, and ff at 100 C and 1.26 V with wcs passives. Its run of 2026-12-25 (17:53) on the five extracted blocks ended SIGNOFF FAIL on the shutdown row alone, which read 1.19 uA (ff, 100 C, 1.14 V) and 1.27 uA (ff, 100 C, 1.26 V, wcs passives) against 1 uA, for the cause of design note 28, and 0.021 and 0.013 uA at the slow crossings. That miss is listed in `signoff/pending`. Every other row was met. The worst figures were 73.0 dB of gain (ff, 100 C, 1.26 V, wcs passives), 79.9 deg of phase margin (ff, 100 C, 1.14 V), 83.7 dB of supply rejection at 1 kHz (ss, 0 C, 1.26 V), 58.7 dB at 100 kHz and 39.7 dB at 1 MHz (ff, 100 C, 1.26 V, wcs passives), 6.8 mV of supply step (ss, 0 C, 1.14 V, bcs passives), 1.6e-5 % start-up error and 1.35 us of enable time (ss, 0 C, 1.26 V), with a reference current from 3.75 to 6.95 uA. The margins bench, run by `signoff sim crossings/crossings.toml margins` at each crossing, gave a least saturation margin of 20.3 mV (NMOS cascode of the right side, at both ff crossings), 22.6 mV and 24.4 mV at the ss crossings, none below 20 mV.
+The macro's own configuration (`signoff run signoff/lantern_sense_top.toml`, 2026-12-25) simulates the whole top cell extracted flat, with the INP and INN runs between ls_amplifier and ls_network and the OUT pin as drawn, which the hand-written lantern_sense level of the sign-off joins ideally. Its transfer error at SENSE_P = 0.8 V is 0.030, 0.013 and 0.058 mV at typical, slow_cold and fast_hot.
+
+`make crossings` runs the aol, loop, psrr, supply_step, startup, enable and shutdown benches at the crossings that CI does not run: ff at 100 C and 1.14 V with bcs passives, ss at 0 C and 1.26 V, ss at 0 C and 1.14 V with bcs passives, and ff at 100 C and 1.26 V with wcs passives. Its run of 2026-12-25 (19:35) on the extracted assembly ended SIGNOFF OPEN, with the shutdown row missed alone, at 1.20 uA (ff, 100 C, 1.14 V) and 1.27 uA (ff, 100 C, 1.26 V, wcs passives) against 1 uA, for the cause of design note 28, and met at 0.021 and 0.013 uA at the slow crossings. That miss is listed in `signoff/pending`. Every other row was met. The worst figures were 73.0 dB of gain (ff, 100 C, 1.26 V, wcs passives), 79.4 deg of phase margin (ff, 100 C, 1.14 V), 83.7 dB of supply rejection at 1 kHz (ss, 0 C, 1.26 V), 58.5 dB at 100 kHz and 39.5 dB at 1 MHz (ff, 100 C, 1.26 V, wcs passives), 6.9 mV of supply step (ss, 0 C, 1.14 V, bcs passives), 3.4e-5 % start-up error (ss, 0 C, 1.14 V, bcs passives) and 1.54 us of enable time (ss, 0 C, 1.26 V), with a reference current from 3.75 to 6.95 uA. The margins bench, run by `signoff sim crossings/crossings.toml margins` at each crossing, gave a least saturation margin of 20.3 mV at both ff crossings, 22.6 mV and 24.4 mV at the ss crossings, none below 20 mV.
 
 ## 4 Sign-off
 
-`signoff` is a tool the project needs: it runs the benches at every corner and the mismatch row, checks each drawn block's layout, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The configurations are listed below.
+`signoff` is a tool the project needs: it runs the benches at every corner and the mismatch row, checks each drawn level's layout, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The configurations are listed below.
 
 | Configuration | Kind | What it judges | Last line, 2026-12-25 |
 |---|---|---|---|
-| signoff/lantern_sense.toml | models | every row of the specification and the eight own rows on the five extracted blocks, the mismatch row, the model bench, four planted circuit faults; includes `signoff/lantern_sense.limits.toml`, an equal copy of the locked limits | SIGNOFF OPEN (shutdown pending) |
+| signoff/lantern_sense.toml | models | every row of the specification and the eight own rows on the extracted assembly (flat ls_amplifier with its wiring, and ls_network), the mismatch row, the model bench, four planted circuit faults; includes `signoff/lantern_sense.limits.toml`, an equal copy of the locked limits | SIGNOFF OPEN (shutdown pending) |
+| signoff/lantern_sense_top.toml | analog | DRC, LVS and the LEF abstract of the macro, and its transfer error at SENSE_P = 0.8 V at most 20 mV on the whole top cell extracted flat (0.013 to 0.058 mV, benches/top_error.sp) | SIGNOFF PASS |
+| signoff/ls_amplifier.toml | analog | DRC, LVS, ls_amplifier's supply current 87 to 242 uA at a noise gain of 1.5 (90.8 to 215.7 uA, benches/amplifier_current.sp), the planted layout fault | SIGNOFF PASS |
 | signoff/ls_network.toml | analog | DRC, LVS, R2/R1 and R4/R3 ratio error at most 0.05 % (0.00016 %, benches/ratio.sp) | SIGNOFF PASS |
 | signoff/ls_gain.toml | analog | DRC, LVS, gain-stage supply current 24 to 67 uA (28.8 to 60.3 uA, benches/gain_current.sp), the planted layout fault | SIGNOFF PASS |
 | signoff/ls_output.toml | analog | DRC, LVS, output NMOS quiescent current at least 20 uA at SENSE_P = 0.5 and 1.1 V (least 28.0 uA, benches/output_current.sp), on the layout with the compensation on CN and the GP and GN switches | SIGNOFF PASS |
 | signoff/ls_bias.toml | analog | DRC, LVS, least saturation margin of the biased devices at least 20 mV (least 21.1 mV, margins bench) | SIGNOFF PASS |
 | signoff/ls_reference.toml | analog | DRC, LVS, reference current 3 to 9 uA after a supply ramp (3.55 to 7.23 uA, benches/reference_current.sp) | SIGNOFF PASS |
 
-The block configurations share the three corners of the locked limits (`signoff/common/corners.toml`). Their rows are the project's own checks of one block alone; their windows come from the plan's bias and current budgets, not from the specification.
+The configurations of kind analog share the three corners of the locked limits (`signoff/common/corners.toml`). Their rows are the project's own checks of one level alone; their windows come from the plan's bias and current budgets, not from the specification. The faults of signoff/lantern_sense.toml that patch a block's layout script are built with `make build/gds/ls_amplifier.gds`, which rebuilds the patched block and then the assembly that the sign-off simulates.
 
-Five planted faults are listed, each a patch that the run applies to a copy:
+Six planted faults are listed, each a patch that the run applies to a copy:
 
 - `tests/faults/startup_never_releases.patch` puts the gate of the start-up sense device XMSU1 on VSS, in the schematic and in the layout script alike, and must fail the startup row (lantern_sense).
 - `tests/faults/r3_to_vss.patch` wires R3 to the local ground instead of SENSE_N, and must fail function_typical through the ±50 mV ground levels of the transfer bench (lantern_sense).
 - `tests/faults/tail_two_units.patch` gives the tail current source two units in place of six, in the schematic and the layout script alike, which cuts the model's fitted gain-bandwidth and slew rate to about a third, and must fail the unity_gain_frequency row (lantern_sense). With 10 pF of compensation the loop is fast enough that it no longer fails the settling row (design note 22).
 - `tests/faults/startup_switch_wrong_phase.patch` drives the start-up pull-down switch XSWSU from ENABLE instead of DISABLE, in the schematic and the layout script alike, so the start-up node is held low while the IP runs. The reference then leaves its all-off state by leakage alone, which it does not at slow_cold, and the enable row must fail (lantern_sense). The startup row still passes with this fault at all three corners (signoff sim of the startup bench on the patched schematic), because a supply ramp starts the reference without its start-up device (design note 1).
 - `tests/faults/pair_unit_swapped.patch` types one unit of the second input-pair row on the wrong side in `layout/ls_gain.py`, and must fail LVS (ls_gain).
+- `tests/faults/cn_strap_on_cp.patch` lands the CN strap of `layout/ls_amplifier.py` on the ls_gain column track of CP, one track beside CN, and must fail LVS (ls_amplifier).
 
-All five were caught in the runs of 2026-12-25.
+All six were caught in the runs of 2026-12-25.
 
 ## 5 Layout
 
-Each drawn block has one KLayout Python script under `layout/` that places the kit's PCells (SG13_dev: nmos, pmos, rppd, cmim, ptap1, ntap1) one at a time and draws its straps, vias and port labels; `layout/kit.py` holds the few drawing calls they share. `make layout` writes `build/gds/{cell}.gds` from source; no GDS is committed. The input pair is a common-centroid array of 16 units in two rows with dummies at both ends, in its own n-well tied to the tail node; the network's twelve 25 kohm units are interdigitated so that R1 and R3 share a centroid and R2 and R4 another, with a dummy unit at each end; the reference has XMN1 between the four XMN2 units, its PMOS mirror interdigitated with dummies, and its start-up devices apart.
+Each drawn block has one KLayout Python script under `layout/` that places the kit's PCells (SG13_dev: nmos, pmos, rppd, cmim, ptap1, ntap1) one at a time and draws its straps, vias and port labels; `layout/kit.py` holds the few drawing calls they share. The input pair is a common-centroid array of 16 units in two rows with dummies at both ends, in its own n-well tied to the tail node; the network's twelve 25 kohm units are interdigitated so that R1 and R3 share a centroid and R2 and R4 another, with a dummy unit at each end; the reference has XMN1 between the four XMN2 units, its PMOS mirror interdigitated with dummies, and its start-up devices apart.
 
-`make rules` runs the project's own measure of the two rules that the specification names, on every built GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing of Metal1, Metal2 to Metal5 and TopMetal2 (`measure/layout_rules.py`, tested on small layouts written by `tests/test_layout_rules.py`). `make plots` draws `doc/layout_{cell}.png` from the built GDS with `layout/render.py`, and each picture names the script and GDS it came from.
+The two assembly levels place the built GDS of the levels below and draw straight runs on Metal3 and Metal4 that their scripts state, with no router. In ls_amplifier, ls_gain sits at the bottom left with its Metal3 column of ports facing ls_output, ls_bias above it and ls_reference across the top; the bias lines cross a band of Metal4 rows between ls_gain and ls_bias, and ls_output's inputs rise in a channel of Metal3 tracks between ls_gain and ls_output. ls_gain's column moves with the block's width, so the script reads the tracks from the labels of its built GDS. In lantern_sense, ls_network stands to the right of ls_amplifier with its pin stubs facing it. The wiring meets the plan's three needs:
 
-| Block | View |
-|---|---|
-| ls_gain | doc/layout_ls_gain.png |
-| ls_output | doc/layout_ls_output.png |
-| ls_network | doc/layout_ls_network.png |
-| ls_bias | doc/layout_ls_bias.png |
-| ls_reference | doc/layout_ls_reference.png |
+- INP and INN run as a pair of equal length, 218.98 um each from the top of ls_gain to the edge of ls_network. Beyond their first 8 um above ls_gain they lie 3 um apart on Metal4 and at least 2.4 um apart on Metal3, and both cross the same wires. INN, on the inner path, takes a 1.1 um dip, and lantern_sense.py stops with an error if the two lengths differ.
+- R4 returns from OUT at the OUT pin: the amplifier's output and the network's OUT reach the pin on two separate Metal3 runs.
+- ls_output's supply enters on its own pair of straps, which meet the straps of the other blocks only in the VDD and VSS pins.
+
+`make layout` writes `build/gds/{cell}.gds` of every level from source, and the LEF abstract `build/gds/lantern_sense.lef` beside the macro's GDS; no GDS or LEF is committed. Each assembly GDS depends on the GDS that it places, so a change to a block rebuilds the levels above it. `make rules` runs the project's own measure of the two rules that the specification names, on every built GDS, the two assembly levels included: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing of Metal1, Metal2 to Metal5 and TopMetal2 (`measure/layout_rules.py`, tested on small layouts written by `tests/test_layout_rules.py`). `make plots` draws `doc/layout_{cell}.png` from the built GDS with `layout/render.py`, and each picture names the script and GDS it came from. The areas below are the bounding boxes of the built GDS, from each level's own configuration (runs of 2026-12-25).
+
+| Level | Script | Area | View |
+|---|---|---|---|
+| ls_reference | layout/ls_reference.py | 2665 um2 | doc/layout_ls_reference.png |
+| ls_bias | layout/ls_bias.py | 2827 um2 | doc/layout_ls_bias.png |
+| ls_gain | layout/ls_gain.py | 6090 um2 | doc/layout_ls_gain.png |
+| ls_output | layout/ls_output.py | 10888 um2 | doc/layout_ls_output.png |
+| ls_network | layout/ls_network.py | 11097 um2 | doc/layout_ls_network.png |
+| ls_amplifier | layout/ls_amplifier.py | 32002 um2 | doc/layout_ls_amplifier.png |
+| lantern_sense | layout/lantern_sense.py | 45653 um2, 213.51 by 213.82 um | doc/layout_lantern_sense.png |
+
+The macro takes 0.0457 mm2 of the 0.05 mm2 budget. The xschem symbol `ip/lantern_sense.sym` has the seven pins in the order of the subcircuit, and `tests/test_symbol.py` netlists a small schematic that places it with xschem and fails if the order differs from `ip/lantern_sense.spice`.
 
 ## 6 Getting started
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, KLayout's Python module, Python 3 with numpy and pytest, and make. Each command below does all of its set-up on a fresh machine, as root.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, KLayout's Python module, xschem, Python 3 with numpy and pytest, and make; `make setup` installs xschem from the distribution where it is missing. Each command below does all of its set-up on a fresh machine, as root.
 
     make setup transfer     # the transfer bench at typical, with its figures, no mismatch samples
     make setup test         # the tests of the measurement code and benches
 
-`make layout` builds the GDS of the drawn blocks and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25 (18:27), on a fresh clone of commit 4297dbc with a copy of the shared folder beside it, an empty HOME and CI=true, took 309 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout, 323 tests passed, the own rule measure passed on all five GDS, lantern_sense ended SIGNOFF OPEN (17 of 18 rows, the shutdown row pending, 4 of 4 planted faults caught, lock 2 of 2), the five blocks ended SIGNOFF PASS, and `signoff/pending` listed the assembly and the shutdown misses. Its values.csv equals that of the working-tree run of section 3. The variant with nothing beside the clone was not run; there the lock check reads N/A.
+`make layout` builds the GDS of the drawn blocks and both assembly levels, and the macro's LEF abstract, and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25 (19:48), on a fresh clone of commit d8375a2 with nothing beside it, an empty HOME and CI=true, took 342 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout and built every level from source, 347 tests passed (the xschem symbol's test among them), the own rule measure passed on all seven GDS, lantern_sense ended SIGNOFF OPEN (17 of 18 rows, the shutdown row pending, 4 of 4 planted faults caught), lantern_sense_top and ls_amplifier ended SIGNOFF PASS with DRC, LVS and, for the macro, the LEF check passing, the five blocks ended SIGNOFF PASS, and `signoff/pending` listed the two shutdown misses. With no shared folder beside the clone the lock check reads N/A. Its values.csv equals that of the working-tree run of section 3. The commits after d8375a2 change documents and comments only.
 
 ## 7 Benches
 
@@ -189,12 +206,14 @@ Every bench of the IP is a plain ngspice deck under `benches/`. The sources reac
 | psrr | rejection_db, at_hz | AC on VDD, read at ripple_freq (1 kHz in the row), SENSE_P = 0.5 and 1.1 V |
 | supply_step | step_mv, recover_us | VDD steps down by supply_step and back up, each in `{edge}`, at SENSE_P = sense, and `measure.supply_step` reads OUT's largest excursion from its value at the end of each 4 us dwell and the time until OUT stays within 1 mV of it |
 | ground | rejection_db, at_hz | AC common to SENSE_P and SENSE_N, read at ground_freq (100 kHz in the row), SENSE_P = 0.5 and 1.1 V |
-| startup | error_pct | 10 us VDD ramp against an operating point at full supply, `measure.startup` |
+| startup | error_pct | 10 us VDD ramp against an operating point at full supply; `measure.startup` compares the reference current and the IP's quiescent current at two ramp times, and checks the reference and the start-up device at six |
 | iq | iq_ua | supply current less the load and network currents, from a transient |
 | model | settle_error_pct, fitted parameters | `model/fit.py`: transistor runs of `benches/model_ac.sp`, `benches/model_dc.sp` and the settle bench's step (`benches/model_step.sp`), the fit, and the same runs on the fitted Verilog-A model with the extracted network; fails beyond 3 dB of supply-coupling error from 1 kHz to 10 MHz |
 | noise | noise_rms_uv, spot densities | `.noise` at SENSE_P = 0.5 and 1.1 V, referred to the sensed voltage by `measure.noise`, with the network's share; no row, run by `signoff sim` |
 | enable | enable_us | EN from 0.3 VDD (off, the operating point) to 0.7 VDD in `{edge}` at SENSE_P = sense; `measure.enable` times OUT from EN's edge until it stays within 1 mV of its end value, and gives the whole 14 us window when the end value lies more than 10 mV from VREF + SENSE_P / 2 |
 | mode | pulse_us, ramp_us | three copies at SENSE_P = sense: EN low for 100 ns and for 1 us, and EN rising to 0.7 of a 10 us supply ramp at its midpoint; `measure.mode` times each as the enable bench does, from EN's last rise |
 | shutdown | shutdown_ua, cn_min_v | two copies at SENSE_P = 0.5 and 1.1 V start enabled; EN falls to 0.3 VDD, and the VDD current is averaged from 20 to 21 us after the edge; the lowest CN voltage after the edge is printed |
+| amplifier_current | amplifier_ua | ls_amplifier alone (signoff/ls_amplifier.toml), closed by two resistors to the noise gain of 1.5 with OUT at 0.6 V; supply current less what OUT sends out, averaged over 10 to 20 us |
+| top_error | error_mv | the whole macro extracted flat (signoff/lantern_sense_top.toml) at SENSE_P = 0.8 V, OUT averaged over 15 to 20 us and referred to the sensed voltage |
 
 The Python measurements in `measure/` are tested in `tests/` on signals with known answers and on an ngspice loop of known phase margin; `tests/test_bench_read.py` runs the control blocks of the psrr and ground benches on first-order high-pass filters of known response and fails if the read lands on another point of the sweep.
