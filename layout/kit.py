@@ -44,6 +44,7 @@ LAYERS = {
     "TopMetal1": (126, 0),
 }
 LABEL_PURPOSE = 25
+DBU = 0.001
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS   = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -59,12 +60,32 @@ def um(value):
     return int(round(value * 1000))
 
 
+def labelled_metal(path, metal):
+    """{label: merged metal Region under it} of the labels in a built GDS's
+    top cell on one metal, in database units."""
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.top_cell()
+    layer, _ = LAYERS[metal]
+    merged = db.Region(cell.begin_shapes_rec(layout.layer(layer, 0))).merged()
+    found = {}
+    for shape in cell.shapes(layout.layer(layer, LABEL_PURPOSE)).each():
+        if not shape.is_text():
+            continue
+        point = db.Point(shape.text.x, shape.text.y)
+        hits = [polygon for polygon in merged.each() if polygon.inside(point)]
+        if len(hits) != 1:
+            raise RuntimeError(f"{path}: label {shape.text_string} is on {len(hits)} {metal} shapes")
+        found[shape.text_string] = db.Region(hits[0])
+    return found, cell.dbbox()
+
+
 class Block:
     """One top cell with PCell placement, rectangles and port labels."""
 
     def __init__(self, name):
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.name = name
         self.variants = {}

@@ -26,7 +26,6 @@ NETWORK_PIN = {"INN": 195.8, "INP": 197.0, "OUT": 198.2,
 NETWORK_LEFT = -2.3
 NETWORK_VSS = (45.4, 203.69)
 
-# Metal3 column of each net, left of ls_network's edge
 # Metal3 column of each net, left of ls_network's edge; the amplifier's OUT
 # rises 5 um clear of INP
 COLUMN = {"OUT_AMPLIFIER": 8.0, "OUT": 4.2, "SENSE_N": 3.0, "INP": 3.0, "SENSE_P": 1.8,
@@ -41,8 +40,8 @@ DIRECTION = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
              "VREF": ("INPUT", "ANALOG"), "OUT": ("OUTPUT", "ANALOG"),
              "EN": ("INPUT", "SIGNAL")}
 
-LEF_LAYERS = {"Metal1": "Metal1", "Metal2": "Metal2", "Metal3": "Metal3", "Metal4": "Metal4",
-              "Metal5": "Metal5", "TopMetal1": "TopMetal1"}
+# layers of the obstructions, named as in GDS and the kit's LEF alike
+LEF_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # routers may not pass over the blocks on the lower two metals
 BLOCKED = ("Metal1", "Metal2")
 
@@ -111,8 +110,12 @@ def draw(path):
     # ========================================================================
     # VDD, VSS and EN carried up from the amplifier's pins
     # ========================================================================
+    shapes, bounds = kit.labelled_metal(GDS.format("ls_amplifier"), "Metal3")
+    band = db.Region(db.DBox(bounds.left, bounds.top - PIN_DEPTH,
+                             bounds.right, bounds.top).to_itype(kit.DBU))
     for net in ("VDD", "VSS", "EN"):
-        x1, x2 = pin_span(block, net, amplifier)
+        span = (shapes[net] & band).bbox().to_dtype(kit.DBU)
+        x1, x2 = span.left + AMPLIFIER[0], span.right + AMPLIFIER[0]
         block.rect("Metal3", x1, amplifier.top - PIN_DEPTH, x2, top)
         pin(net, x1, x2)
 
@@ -127,24 +130,6 @@ def draw(path):
     written = block.write(path)
     write_lef(block, pins, os.path.splitext(path)[0] + ".lef")
     return written
-
-
-def pin_span(block, net, amplifier):
-    """x extent of the amplifier's labelled Metal3 pin of this net."""
-    layout = block.layout
-    label_layer = layout.layer(kit.LAYERS["Metal3"][0], kit.LABEL_PURPOSE)
-    metal = db.Region(block.top.begin_shapes_rec(block.layer("Metal3"))).merged()
-    for instance in block.top.each_inst():
-        cell = instance.cell
-        for shape in cell.shapes(label_layer).each():
-            if shape.is_text() and shape.text_string == net:
-                point = instance.trans * db.Point(shape.text.x, shape.text.y)
-                for polygon in metal.each():
-                    if polygon.inside(point):
-                        box = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
-                        piece = (db.Region(polygon) & db.Region(box.enlarged(10000, 0))).bbox()
-                        return piece.left * layout.dbu, piece.right * layout.dbu
-    raise RuntimeError(f"ls_amplifier has no Metal3 pin {net}")
 
 
 # ============================================================================
@@ -171,11 +156,11 @@ def write_lef(block, pins, path):
 
     lines.append("  OBS")
     pin_region = db.Region([shape.to_itype(layout.dbu) for shape in pins.values()])
-    for name, lef_name in LEF_LAYERS.items():
+    for name in LEF_LAYERS:
         metal = db.Region(top.begin_shapes_rec(block.layer(name))).merged()
         if metal.is_empty():
             continue
-        lines.append(f"    LAYER {lef_name} ;")
+        lines.append(f"    LAYER {name} ;")
         if name in BLOCKED:
             lines.append(f"      {rect(box)}")
             continue

@@ -98,25 +98,15 @@ def at(origin, x, y):
 
 def gain_tracks(path=GDS.format("ls_gain")):
     """{net: (x, top)} of each labelled Metal3 track of ls_gain, and the block's top, um."""
-    layout = kit.db.Layout()
-    layout.read(path)
-    cell = layout.top_cell()
-    layer, _ = kit.LAYERS["Metal3"]
-    metal = kit.db.Region(cell.begin_shapes_rec(layout.layer(layer, 0))).merged()
-    tracks = {}
-    for shape in cell.shapes(layout.layer(layer, kit.LABEL_PURPOSE)).each():
-        if not shape.is_text() or shape.text_string not in GAIN_NETS:
-            continue
-        point = kit.db.Point(shape.text.x, shape.text.y)
-        hits = [polygon.bbox() for polygon in metal.each() if polygon.inside(point)]
-        if len(hits) != 1:
-            raise RuntimeError(f"ls_gain label {shape.text_string} is on {len(hits)} Metal3 shapes")
-        box = hits[0].to_dtype(layout.dbu)
-        tracks[shape.text_string] = ((box.left + box.right) / 2, box.top)
-    missing = set(GAIN_NETS) - set(tracks)
+    shapes, bounds = kit.labelled_metal(path, "Metal3")
+    missing = set(GAIN_NETS) - set(shapes)
     if missing:
         raise RuntimeError(f"ls_gain has no Metal3 track for {sorted(missing)}")
-    return tracks, cell.dbbox().top
+    tracks = {}
+    for net in GAIN_NETS:
+        box = shapes[net].bbox().to_dtype(kit.DBU)
+        tracks[net] = ((box.left + box.right) / 2, box.top)
+    return tracks, bounds.top
 
 
 def right_edge(bounds):
