@@ -190,7 +190,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, K
     make setup transfer     # the transfer bench at typical, with its figures, no mismatch samples
     make setup test         # the tests of the measurement code and benches
 
-`make layout` builds the GDS of the drawn blocks and both assembly levels, and the macro's LEF abstract, and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25 (19:57), on a fresh clone of commit 6c897db with nothing beside it, an empty HOME and CI=true, took 339 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout and built every level from source, 347 tests passed (the xschem symbol's test among them), the own rule measure passed on all seven GDS, lantern_sense ended SIGNOFF OPEN (17 of 18 rows, the shutdown row pending, 4 of 4 planted faults caught), lantern_sense_top and ls_amplifier ended SIGNOFF PASS with DRC, LVS and, for the macro, the LEF check passing, the five blocks ended SIGNOFF PASS, and `signoff/pending` listed the two shutdown misses. With no shared folder beside the clone the lock check reads N/A; the lock was compared (2 of 2) in the working-tree run of section 3. Its values.csv equals that of that run. The variant with the shared folder beside the clone was not run this time.
+`make layout` builds the GDS of the drawn blocks and both assembly levels, and the macro's LEF abstract, and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run of 2026-12-25 (19:57), on a fresh clone of commit 6c897db with nothing beside it, an empty HOME and CI=true, took 339 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout and built every level from source, 347 tests passed (the xschem symbol's test among them), the own rule measure passed on all seven GDS, lantern_sense ended SIGNOFF OPEN (17 of 18 rows, the shutdown row pending, 4 of 4 planted faults caught), lantern_sense_top and ls_amplifier ended SIGNOFF PASS with DRC, LVS and, for the macro, the LEF check passing, the five blocks ended SIGNOFF PASS, and `signoff/pending` listed the two shutdown misses. With no shared folder beside the clone the lock check reads N/A; the lock was compared (2 of 2) in the working-tree run of section 3. Its values.csv equals that of that run. The variant with the shared folder beside the clone was not run this time. A later commit moved the label lookup of the assembly scripts into `layout/kit.py`; the ls_amplifier and lantern_sense GDS it builds equal the earlier ones layer by layer (XOR) and the LEF is identical, `make test` and every analog configuration passed again after it, and CI was not run again.
 
 ## 7 Benches
 
