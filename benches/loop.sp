@@ -57,8 +57,15 @@ ac dec 40 10 1e9
 let tv = -v(aoa)/v(noa)
 let ti = i(Vinjb)/(1 - i(Vinjb))
 let fb = v(inna)/v(noa)
+
+* output-stage nodes of copy a against its 1 V injection, which show where
+* the resonance near 30 MHz sits
+let node_gp = v(xampa.gp)
+let node_gn = v(xampa.gn)
+let node_cn = v(xampa.cn)
+let node_out = v(aoa)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt tv ti fb
+wrdata loop.txt tv ti fb node_gp node_gn node_cn node_out
 .endc
 .end

@@ -67,7 +67,7 @@ and say so. No other figure does. The runs are listed in the table below.
      - extracted
      - figures only
    * - C
-     - ``make supply-noise`` (19:41)
+     - ``make supply-noise`` (21:45), after the model change of design note 45
      - model, extracted at typical
      - figures only
    * - D
@@ -83,6 +83,11 @@ and say so. No other figure does. The runs are listed in the table below.
        set to one corner or crossing (19:35)
      - extracted
      - figures only, SIGNOFF OPEN with the shutdown row pending at the ff crossings
+   * - F
+     - ``signoff run signoff/lantern_sense.toml`` (21:54), the circuit of run A
+       with the model of design note 45 and the own gain_margin row
+     - extracted, model
+     - SIGNOFF OPEN, shutdown pending, 4 of 4 planted faults caught
 
 2 Pins
 ======
@@ -556,7 +561,7 @@ The RMS noise is below 2 % of the 20 mV error limit.
 8 Supply-noise records
 ======================
 
-Run C (19:41) adds band-limited white noise of 10 mV RMS from 1 kHz to
+Run C (21:45) adds band-limited white noise of 10 mV RMS from 1 kHz to
 10 MHz to VDD (numpy default_rng(1), 100,000 samples at 20 ns, 2 ms, a seeded
 PWL source) and runs the fitted model of each corner with the extracted
 network for the whole 2 ms at SENSE_P = 0.5 and 1.1 V. The error is referred
@@ -574,33 +579,33 @@ results are given below.
      - View
    * - typical
      - 0.5 V
-     - 0.80 mV
-     - 3.97 mV
+     - 0.79 mV
+     - 3.92 mV
      - model
    * - typical
      - 1.1 V
-     - 0.80 mV
-     - 3.97 mV
+     - 0.79 mV
+     - 3.90 mV
      - model
    * - slow_cold
      - 0.5 V
      - 0.87 mV
-     - 4.31 mV
+     - 4.29 mV
      - model
    * - slow_cold
      - 1.1 V
-     - 0.87 mV
-     - 4.31 mV
+     - 0.86 mV
+     - 4.26 mV
      - model
    * - fast_hot
      - 0.5 V
      - 0.73 mV
-     - 3.65 mV
+     - 3.63 mV
      - model
    * - fast_hot
      - 1.1 V
-     - 0.73 mV
-     - 3.65 mV
+     - 0.72 mV
+     - 3.61 mV
      - model
 
 The peak error stays under 4.4 mV at every corner, within the 20 mV error
@@ -609,8 +614,8 @@ limit of the specification, where the compensation to CP gave 10.1 to
 crossover (38 dB or more at 1 MHz, section 4) keeps most of a disturbance
 above 1 MHz off OUT. The records of the circuit before the power-down
 change gave 5.5 to 6.0 mV of peak. Since the power-down change the fitted
-supply path's zero lies at 4.35 MHz at typical, against 2.3 MHz before,
-and its pole at 17.5 MHz, against 10.6 MHz (section 10), so less of the
+supply path's zero lies at 4.27 MHz at typical, against 2.3 MHz before,
+and its pole at 16.3 MHz, against 10.6 MHz (section 10), so less of the
 noise between 2 and 10 MHz reaches OUT.
 
 The first 50 us of the same record were run on the extracted view at
@@ -627,14 +632,14 @@ typical and on the model. The table below compares them.
      - Share of the error
    * - 0.5 V
      - 0.818, 2.89 mV
-     - 0.808, 2.97 mV
-     - 0.070 mV
-     - 8.6 %
+     - 0.801, 2.92 mV
+     - 0.066 mV
+     - 8.1 %
    * - 1.1 V
      - 0.821, 2.92 mV
-     - 0.808, 2.97 mV
-     - 0.071 mV
-     - 8.7 %
+     - 0.796, 2.90 mV
+     - 0.067 mV
+     - 8.2 %
 
 9 Layout and area
 =================
@@ -787,28 +792,39 @@ cross, timer, transition, idtmod and absdelay but runs them wrong. ``make
 model`` compiles it into build/model with OpenVAF, and ``[spice] osdi``
 loads it. The input is a tanh transconductor limited at the slew rate times
 the first pole's capacitance, with the input offset and a supply term
-``kin`` added to its input. It drives an integrating node whose
+``kin`` added to its input. A rising-edge recovery state takes part of that
+current after the input stage has been overdriven upward,
+taur dx/dt + x = max(a0 vd - i1, 0)/(sr_rise c1), with kr sr_rise c1 x taken
+from i1, as the left cascode of ls_gain recovers from its cut-off. The
+current drives an integrating node whose
 conductance is the inverse of a soft limit toward each rail, so the DC
 transfer bends into the output limits while the gain-bandwidth holds. A
 second pole and a left-half-plane zero follow, (1 + s/wp2) V(n2) =
 (1 + s/wz) V(n1), since the compensation to the cascode node CN puts a zero
-near the crossover. The supply reaches the output through a zero and a
+near the crossover, then a third pole and the pole pair of the local loop
+of design note 38, (1 + s/(q w) + s^2/w^2) V(n5) = V(n4), whose q and w
+follow the current that OUT sources, q = q0 e^(kq (iout - iq)) and
+w = 2 pi f0 e^(kw (iout - iq)). The supply reaches the output through a zero and a
 pole, (1 + s/wps) V(n3) = kout (1 + s/wzs) (VDD - vsup), and OUT is
-vo0 + V(n2) + V(n3). Each input has a capacitance to VSS and one to the
+vo0 + V(n5) + V(n3). Each input has a capacitance to VSS and one to the
 other input.
 
 The model bench (``model/fit.py``, row model_settling) fits the model at
 each corner from the flat extracted ls_amplifier: the open-loop gain in the
-closed loop (gain, two poles and a zero, input capacitances), the open-loop
-DC sweep (offset, limits and knees), the step of the settle bench (slew
-rates), and the VDD-to-OUT sweep at SENSE_P = 0.8 V from 1 kHz to 10 MHz
+closed loop (gain, two poles and a zero up to 3 times the crossover, then
+the pole pair and third pole up to 1.25 times the first gain peak above
+it, input capacitances), the same open-loop run with 50 uA drawn from and
+pushed into OUT (kq, kw), the open-loop DC sweep (offset, limits and
+knees), the step of the settle bench (slew rates, and kr and taur from the
+rising edges between 75 and 99 % of the step, never from their settling
+time), and the VDD-to-OUT sweep at SENSE_P = 0.8 V from 1 kHz to 10 MHz
 (kin, kout and the supply path's zero and pole). It then runs the model
 with the extracted network on the same sweeps and the same step. The model
 runs take a copy of the sign-off netlist without the extracted
 ls_amplifier, because ngspice keeps the first definition of a subcircuit
-and ignores the model's (design note 36). The bench fails when the
+and ignores the model's (design note 36). The bench fails when either
 open-loop fit is more than 0.5 dB RMS off its band or the supply coupling
-more than 3 dB off the transistors. The fitted parameters of run A are
+more than 3 dB off the transistors. The fitted parameters of run F are
 given below.
 
 .. list-table::
@@ -824,25 +840,41 @@ given below.
      - 85.8 dB
      - 78.3 dB
    * - fp1, first pole
-     - 322 Hz
+     - 323 Hz
      - 168 Hz
      - 691 Hz
-   * - fp2, second pole
-     - 11.4 MHz
-     - 11.2 MHz
-     - 11.6 MHz
    * - fz, zero
-     - 5.62 MHz
-     - 4.86 MHz
-     - 6.58 MHz
-   * - Open-loop fit, RMS off the transistors
-     - 0.068 dB
-     - 0.038 dB
-     - 0.090 dB
+     - 7.21 MHz
+     - 5.72 MHz
+     - 9.40 MHz
+   * - fp2 = fp3, second and third pole
+     - 38.7 MHz
+     - 34.8 MHz
+     - 43.9 MHz
+   * - f0, q0, pole pair at iq
+     - 35.0 MHz, 4.47
+     - 31.4 MHz, 5.77
+     - 39.1 MHz, 3.62
+   * - iq, output current of the fit
+     - 53.4 uA
+     - 53.1 uA
+     - 53.7 uA
+   * - kq, kw
+     - 7.70, 1.47 per mA
+     - 10.2, 2.34 per mA
+     - 5.05, 0.885 per mA
+   * - Open-loop fit to 3 times the crossover, wide fit, RMS off the transistors
+     - 0.068, 0.071 dB
+     - 0.038, 0.087 dB
+     - 0.090, 0.040 dB
    * - sr_rise, sr_fall
      - 2.60, 2.14 V/us
      - 2.07, 1.63 V/us
      - 3.44, 3.06 V/us
+   * - kr, taur, rising recovery
+     - 0.646, 38.4 ns
+     - 0.735, 68.6 ns
+     - 0.263, 39.3 ns
    * - vos
      - -34.4 uV
      - -28.0 uV
@@ -862,11 +894,11 @@ given below.
    * - kin, kout, supply coupling
      - -4.3e-5, 0.0283
      - -3.5e-5, 0.0290
-     - -1.4e-5, 0.0340
+     - -1.4e-5, 0.0339
    * - fzs, fps, supply path's zero and pole
-     - 4.35, 17.5 MHz
-     - 4.00, 18.1 MHz
-     - 7.50, 31.9 MHz
+     - 4.27, 16.3 MHz
+     - 3.84, 15.9 MHz
+     - 7.53, 30.6 MHz
 
 The model reproduces the transistors' offset within 0.1 uV and their upper
 limit within 1.3 mV in its own DC sweep. The model bench and the
@@ -885,29 +917,25 @@ below.
    * - Worst settling time, extracted
      - 0.360 us
      - 0.498 us
-     - 0.235 us
+     - 0.234 us
    * - Worst settling time, model
-     - 0.348 us
-     - 0.465 us
-     - 0.241 us
+     - 0.361 us
+     - 0.507 us
+     - 0.239 us
    * - settle_error_pct, worst of five edges
-     - 5.8 %
-     - 9.5 %
-     - 14.5 %
+     - 2.08 %
+     - 1.90 %
+     - 4.75 %
    * - Largest supply-coupling difference, 1 kHz to 10 MHz, SENSE_P = 0.5, 0.8 and 1.1 V
-     - 0.84 dB
-     - 1.85 dB
+     - 0.85 dB
+     - 1.84 dB
      - 2.52 dB
 
-The settling agreement is within the 15 % of model_settling at every
-corner, with 0.5 % to spare at fast_hot, but wider than the 0.9 to 2.8 %
-of the earlier compensation. At fast_hot the same bench read 13.4 % on the
-five leaf blocks under hand-written wiring (signoff run of 17:50) and
-reads 14.5 % on the assembly, where the falling edges set the figure. The
-gap lies in the move from slewing into linear settling of the 0.25 V
-steps, which the model's single slew limit does not reproduce (design
-note 27), and it grows with the reference current at fast_hot (design
-note 32). The largest supply-coupling
+The settling agreement is within 5 % at every corner and within the 15 %
+of model_settling, with the least margin on the falling edges at fast_hot,
+which settle about 10 ns late in the model. It was 5.8, 9.5 and 14.5 %
+before the terms of design note 45, which records three attempts and what
+each term follows in the transistors. The largest supply-coupling
 difference, 2.52 dB at fast_hot against the bound of 3 dB, lies at 1 kHz
 and SENSE_P = 0.5 V, where the transistors' coupling is -95 dB and depends
 on the level. The planted fault ``tests/faults/tail_two_units.patch`` (two

@@ -37,6 +37,12 @@ OP_OUTPUTS     = {"op_out_o_v": 0.5, "op_out_l_v": 0.35, "op_out_m_v": 0.5, "op_
 OP_STEP_OUTPUT = 0.35
 OP_TOLERANCE_V = 5e-3
 
+# DC loads on OUT of the open-loop copy, A
+# They span the output current of a slewing 0.25 V step into the load
+# capacitance, in both directions.
+LOAD_CURRENTS_A = (-50e-6, 50e-6)
+LOAD_MARK       = "{iload}"
+
 
 class BenchError(Exception):
     pass
@@ -73,6 +79,21 @@ def deck(template, header, includes, amplifier, step=None):
         rest = rest.replace("* step\n", lines, 1).replace("* transient\n", transient + "\n", 1)
     head = "".join(f".include {path}\n" for path in [header, *includes])
     return f"{title}\n{head}{rest}"
+
+
+def load_probe(text):
+    """The model_ac.sp deck with a 0 V source that reads the current OUT of
+    copy o sources, printed as op_iout_o_a, and a DC load on that OUT of
+    LOAD_MARK amperes."""
+    amplifier = "Xampo vddo 0 inpo_a inno_a outo eno ls_amplifier\n"
+    echo = 'echo "op_out_h_v = $&op_out_h_v"\n'
+    if amplifier not in text or echo not in text:
+        raise BenchError("benches/model_ac.sp has no copy o or no output echo to extend")
+    text = text.replace(amplifier, amplifier.replace(" outo ", " outo_a ")
+                        + "Vouto outo_a outo 0\n"
+                        + f"Iloado outo 0 dc {LOAD_MARK}\n")
+    return text.replace(echo, echo + "let op_iout_o_a = i(Vouto)\n"
+                        + 'echo "op_iout_o_a = $&op_iout_o_a"\n')
 
 
 def model_card(parameters):
@@ -193,6 +214,7 @@ class Corner:
         self.folder, self.header = folder, header
         self.templates = {name: (BENCHES / f"model_{name}.sp").read_text()
                           for name in ("ac", "dc", "step")}
+        self.templates["ac"] = load_probe(self.templates["ac"])
         self.step = settle_step((BENCHES / "settle.sp").read_text())
         text = netlist.read_text()
         self.netlists = [netlist, *missing_schematics(text)]
@@ -202,23 +224,43 @@ class Corner:
         self.transistor_lines = ("" if AMPLIFIER in defined(text)
                                  else f".include {ROOT}/ip/{AMPLIFIER}.spice\n")
 
-    def run(self, bench, view, card=None):
-        """One run of a bench on the transistors, or on the model's card."""
+    def run(self, bench, view, card=None, load=0.0):
+        """One run of a bench on the transistors, or on the model's card; the
+        AC bench with a DC load of load amperes on OUT of its copy o."""
         step = self.step if bench == "step" else None
+        template = self.templates[bench].replace(LOAD_MARK, f"{load:.9g}")
         if card is None:
-            text = deck(self.templates[bench], self.header, self.netlists, self.transistor_lines, step)
+            text = deck(template, self.header, self.netlists, self.transistor_lines, step)
         else:
-            text = deck(self.templates[bench], self.header, self.model_netlists, card, step)
+            text = deck(template, self.header, self.model_netlists, card, step)
         return simulate(self.folder, f"{bench}_{view}", text, f"model_{bench}.txt")
 
 
 def transistor_runs(corner):
     log, ac = corner.run("ac", "transistors")
     check_outputs(log, OP_OUTPUTS, "transistors")
+    iq = printed(log, ["op_iout_o_a"])["op_iout_o_a"]
     _, dc = corner.run("dc", "transistors")
     log, step = corner.run("step", "transistors")
     check_outputs(log, {"op_out_v": OP_STEP_OUTPUT}, "transistors")
-    return ac, dc, step
+    return ac, dc, step, iq
+
+
+def load_fit(corner, wide, iq):
+    """kq and kw of the pole pair from open-loop runs of the transistors
+    with DC loads on OUT, and the pair of each run."""
+    currents, q0, f0 = [iq], [wide["q0"]], [wide["f0_hz"]]
+    for k, load in enumerate(LOAD_CURRENTS_A):
+        log, ac = corner.run("ac", f"transistors_load{k + 1}", load=load)
+        check_outputs(log, OP_OUTPUTS, f"transistors with {load * 1e6:g} uA on OUT")
+        frequency, aol = columns(ac, "frequency", complex_names=("aol",))
+        loop = fitting.open_loop(frequency, aol, BETA)
+        pair = fitting.wide_loop(frequency, aol, loop)
+        currents.append(printed(log, ["op_iout_o_a"])["op_iout_o_a"])
+        q0.append(pair["q0"])
+        f0.append(pair["f0_hz"])
+    found = fitting.load_dependence(currents, q0, f0, iq)
+    return dict(found, iq=iq, currents=currents, q0=q0, f0=f0)
 
 
 def fit(ac, dc, step, vdd):
@@ -226,21 +268,24 @@ def fit(ac, dc, step, vdd):
     frequency, aol, i_p, i_n, v_p, v_n = columns(
         ac, "frequency", complex_names=("aol", "iinp", "iinn", "vinp", "vinn"))
     loop = fitting.open_loop(frequency, aol, BETA)
+    wide = fitting.wide_loop(frequency, aol, loop)
     ccm, cdif = fitting.input_capacitance(frequency, i_p, i_n, v_p, v_n,
                                           CIN_AT_CROSSOVER * loop["crossover_hz"])
     vd, out = columns(dc, "vd", "out")
     limits = fitting.dc_transfer(vd, out, vdd, VO0)
     time, out, stim = columns(step, "time", "out", "stim")
     rise, fall = fitting.slew_rates(time, out, stim)
-    core = fitting.model_parameters(loop["a0"], loop["fp1_hz"], limits["vos"], limits, vdd, VO0)
+    core = fitting.model_parameters(loop["a0"], wide["fp1_hz"], limits["vos"], limits, vdd, VO0)
     parameters = {
-        "a0": core["a0"], "fp1": core["fp1"], "fp2": loop["fp2_hz"],
-        "fz": loop["fz_hz"], "sr_rise": rise, "sr_fall": fall, "vos": core["vos"], "vo0": VO0,
+        "a0": core["a0"], "fp1": core["fp1"], "fp2": wide["fp2_hz"], "fz": wide["fz_hz"],
+        "fp3": wide["fp2_hz"], "f0": wide["f0_hz"], "q0": wide["q0"],
+        "kq": 0.0, "kw": 0.0, "iq": 0.0, "sr_rise": rise,
+        "sr_fall": fall, "vos": core["vos"], "vo0": VO0,
         "dhi": limits["dhi"], "dlo": limits["dlo"], "shi": limits["shi"], "slo": limits["slo"],
-        "vsup": vdd, "kin": 0.0, "kout": 0.0, "fzs": FLAT_HZ, "fps": FLAT_HZ,
+        "kr": 0.0, "taur": 1e-7, "vsup": vdd, "kin": 0.0, "kout": 0.0, "fzs": FLAT_HZ, "fps": FLAT_HZ,
         "rout": ROUT, "ccm": ccm, "cdif": cdif,
     }
-    return parameters, loop, limits
+    return parameters, dict(loop, wide=wide), limits
 
 
 def supply_fit(corner, parameters, measured):
@@ -257,16 +302,32 @@ def supply_fit(corner, parameters, measured):
     return fitting.supply_coupling(frequency, measured["psr_m"], *runs, SUPPLY_BAND_HZ)
 
 
+def recovery_fit(corner, parameters, step):
+    """kr and taur from the transistors' rising edges, by runs of the model's step."""
+    grids = fitting.recovery_grids(step["time"], step["out"], step["stim"])
+
+    def residual(kr, taur):
+        card = model_card(dict(parameters, kr=kr, taur=taur))
+        _, trial = corner.run("step", "model_recovery", card)
+        return fitting.recovery_residual(grids, trial["time"], trial["out"])
+
+    return fitting.recovery(residual)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = Corner(folder, os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]))
 
-    ac, dc, step = transistor_runs(corner)
+    ac, dc, step, iq = transistor_runs(corner)
     parameters, loop, limits = fit(ac, dc, step, vdd)
+    load = load_fit(corner, loop["wide"], iq)
+    parameters.update(kq=load["kq"], kw=load["kw"], iq=iq)
     supply = supply_fit(corner, parameters, ac)
     parameters.update(kin=supply["kin"], kout=supply["kout"], fzs=supply["fzs_hz"],
                       fps=supply["fps_hz"])
+    kr, taur, recovery_rms = recovery_fit(corner, parameters, step)
+    parameters.update(kr=kr, taur=taur)
     card = model_card(parameters)
     (folder / "ls_amplifier_fit.spice").write_text(card)
 
@@ -293,11 +354,27 @@ def main():
         ("fp1_hz", parameters["fp1"]),
         ("fp2_mhz", parameters["fp2"] / 1e6),
         ("fz_mhz", parameters["fz"] / 1e6),
+        ("fp3_mhz", parameters["fp3"] / 1e6),
+        ("f0_mhz", parameters["f0"] / 1e6),
+        ("q0", parameters["q0"]),
+        ("iq_ua", iq * 1e6),
+        ("kq_per_ma", parameters["kq"] * 1e-3),
+        ("kw_per_ma", parameters["kw"] * 1e-3),
+        ("load_fit_rms", load["fit_rms"]),
         ("gbw_mhz", parameters["a0"] * parameters["fp1"] / 1e6),
         ("open_loop_fit_rms_db", loop["fit_rms_db"]),
+        ("resonance_peak_mhz", loop["wide"]["peak_hz"] / 1e6),
+        ("wide_band_mhz", loop["wide"]["band_hz"] / 1e6),
+        ("wide_fit_rms_db", loop["wide"]["fit_rms_db"]),
+        ("wide_fit_crossover_band_rms_db", loop["wide"]["crossover_band_rms_db"]),
         ("slew_window_ns", fitting.SLEW_WINDOW_S * 1e9),
         ("sr_rise_v_per_us", parameters["sr_rise"] / 1e6),
         ("sr_fall_v_per_us", parameters["sr_fall"] / 1e6),
+        ("recovery_window_low", fitting.RECOVERY_WINDOW[0]),
+        ("recovery_window_high", fitting.RECOVERY_WINDOW[1]),
+        ("kr", parameters["kr"]),
+        ("taur_ns", parameters["taur"] * 1e9),
+        ("recovery_fit_rms", recovery_rms),
         ("vos_at_out_v", VO0),
         ("transistor_vos_uv", limits["vos"] * 1e6),
         ("vos_uv", parameters["vos"] * 1e6),
@@ -321,6 +398,9 @@ def main():
         ("supply_error_db", psr_error),
         ("supply_bound_db", SUPPLY_BOUND_DB),
     ]
+    for k, (current, q0, f0) in enumerate(zip(load["currents"], load["q0"], load["f0"])):
+        figures += [(f"load{k}_iout_ua", current * 1e6), (f"load{k}_q0", q0),
+                    (f"load{k}_f0_mhz", f0 / 1e6)]
     for (name, t_ref), (_, t_model) in zip(reference, model):
         figures.append((name.replace("settle_", "transistor_"), t_ref * 1e6))
         figures.append((name.replace("settle_", "model_"), t_model * 1e6))

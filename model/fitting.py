@@ -17,12 +17,20 @@ class FitError(ValueError):
 LOW_PHASE_DEG            = 5.0     # largest phase at the first point, deg
 FIT_BAND_ABOVE_CROSSOVER = 3.0     # band end over the loop crossover
 OPEN_LOOP_FIT_MAX_DB     = 0.5     # RMS error, a neper counted as 8.7 dB
+RESONANCE_SEARCH         = 30.0    # peak searched up to this over the crossover
+WIDE_BAND_ABOVE_PEAK     = 1.25    # wide band end over the resonance peak
+LOAD_MATCH_A             = 1e-6    # load run taken as the fit's current, A
 
 # slew rates
 # The window is longer than the 10 ns input edge, whose feedthrough through
 # the compensation lifts any shorter one.
 SLEW_WINDOW_S   = 50e-9
 SLEW_EDGE_SHARE = 0.9              # slewing edges, share of the largest step
+
+# rising recovery, window as shares of the step
+RECOVERY_WINDOW = (0.75, 0.99)
+RECOVERY_POINTS = 60
+RECOVERY_FLOOR  = 1e-4             # V, below the error read in the window
 
 
 def _positive_rising(frequency):
@@ -152,6 +160,95 @@ def open_loop(frequency, gain, beta):
             "crossover_hz": crossover, "fit_rms_db": rms_db}
 
 
+def resonant(frequency, a0, fp1, fp2, fz, f0, q0, fp3=None):
+    """pole_zero with a third pole (fp2 again unless given) and a pole pair
+    at f0 of quality factor q0."""
+    s = 1j * np.asarray(frequency, dtype=float)
+    fp3 = fp2 if fp3 is None else fp3
+    pair = 1 + s / (q0 * f0) + (s / f0) ** 2
+    return pole_zero(frequency, a0, fp1, fp2, fz) / ((1 + s / fp3) * pair)
+
+
+def wide_loop(frequency, gain, loop):
+    """Return {fp1_hz, fp2_hz, fz_hz, f0_hz, q0, peak_hz, band_hz, fit_rms_db,
+    crossover_band_rms_db} of a fit of resonant() over a band that runs past
+    the resonance of the compensation's local loop.
+
+    The resonance is the first peak of the gain above the crossover. The
+    band ends WIDE_BAND_ABOVE_PEAK times above it, and the fit starts from
+    the poles and zero of open_loop(). A free third pole settles onto the
+    second at every corner, so the two share fp2.
+    """
+    frequency = _positive_rising(frequency)
+    gain = _finite("open-loop gain", np.asarray(gain, dtype=complex))
+    if gain.shape != frequency.shape:
+        raise FitError("open-loop gain and frequency differ in length")
+    crossover = loop["crossover_hz"]
+    magnitude = np.abs(gain)
+    search = np.nonzero((frequency > crossover) & (frequency < RESONANCE_SEARCH * crossover))[0]
+    peaks = [k for k in search[1:-1] if magnitude[k - 1] < magnitude[k] >= magnitude[k + 1]]
+    if not peaks:
+        raise FitError(f"the gain has no resonance below {RESONANCE_SEARCH:g} times the crossover")
+    peak = frequency[peaks[0]]
+    band_end = WIDE_BAND_ABOVE_PEAK * peak
+    if frequency[-1] < band_end:
+        raise FitError("the sweep ends before the wide band")
+    band = frequency <= band_end
+    f_fit, g_fit, a0 = frequency[band], gain[band], loop["a0"]
+
+    # start: the pair at the peak, Q from the peak over the roll-off below it
+    valley = magnitude[search[0]:peaks[0] + 1].min()
+    q0 = max(magnitude[peaks[0]] / valley, 1.0)
+
+    def residual(p):
+        error = np.log(resonant(f_fit, a0, *np.exp(p)) / g_fit)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([loop["fp1_hz"], 3 * loop["fp2_hz"], loop["fz_hz"], peak, q0])
+    p, r = _least_squares(residual, start, iterations=400)
+    fp1, fp2, fz, f0, q0 = np.exp(p)
+    rms_db = 20 / math.log(10) * math.sqrt(np.mean(r ** 2))
+    inner = frequency <= FIT_BAND_ABOVE_CROSSOVER * crossover
+    error = np.log(resonant(frequency[inner], a0, fp1, fp2, fz, f0, q0) / gain[inner])
+    inner_db = 20 / math.log(10) * math.sqrt(np.mean(np.concatenate([error.real, error.imag]) ** 2))
+    if max(rms_db, inner_db) > OPEN_LOOP_FIT_MAX_DB:
+        raise FitError(f"the wide fit is {rms_db:.2f} dB RMS off its band and {inner_db:.2f} dB "
+                       f"off the crossover band, more than {OPEN_LOOP_FIT_MAX_DB} dB")
+    if not (fp1 < fz and fp1 < fp2):
+        raise FitError("the wide fit's poles and zero are out of order")
+    return {"fp1_hz": float(fp1), "fp2_hz": float(fp2), "fz_hz": float(fz), "f0_hz": float(f0),
+            "q0": float(q0), "peak_hz": float(peak), "band_hz": float(band_end),
+            "fit_rms_db": rms_db, "crossover_band_rms_db": inner_db}
+
+
+def load_dependence(currents, q0, f0, iq):
+    """Return {kq, kw, fit_rms} with q0 = Q e^(kq (i - iq)) and f0 = F
+    e^(kw (i - iq)) over runs at the output currents i, fitted in log
+    least squares through the run at iq, where Q and F are read.
+
+    The output devices close the compensation's local loop, so the pole
+    pair follows the current that OUT sources.
+    """
+    currents = _finite("output current", np.asarray(currents, dtype=float))
+    q0 = _finite("q0", np.asarray(q0, dtype=float))
+    f0 = _finite("f0", np.asarray(f0, dtype=float))
+    if currents.ndim != 1 or len(currents) < 3 or q0.shape != currents.shape or f0.shape != currents.shape:
+        raise FitError("the load runs need three currents or more, each with q0 and f0")
+    if np.any(q0 <= 0) or np.any(f0 <= 0):
+        raise FitError("a load run has a pole pair that is not positive")
+    at = np.abs(currents - iq)
+    reference = int(np.argmin(at))
+    if at[reference] > LOAD_MATCH_A:
+        raise FitError(f"no load run lies at the fit's output current {iq:.4g} A")
+    shift = currents - iq
+    if np.sum(shift < -LOAD_MATCH_A) == 0 or np.sum(shift > LOAD_MATCH_A) == 0:
+        raise FitError("the load runs need currents on both sides of the fit's")
+    lq, lw = np.log(q0) - math.log(q0[reference]), np.log(f0) - math.log(f0[reference])
+    kq, kw = (float(shift @ y / (shift @ shift)) for y in (lq, lw))
+    rms = float(math.sqrt(np.mean(np.concatenate([lq - kq * shift, lw - kw * shift]) ** 2)))
+    return {"kq": kq, "kw": kw, "fit_rms": rms}
+
+
 # ----------------------------------------------------------------------------
 # Input capacitance
 # ----------------------------------------------------------------------------
@@ -219,6 +316,57 @@ def slew_rates(time, out, stim, window=SLEW_WINDOW_S):
     if rise <= 0 or fall <= 0:
         raise FitError("the output does not follow the step's sign")
     return rise, fall
+
+
+def recovery_grids(time, out, stim, window=RECOVERY_WINDOW):
+    """[(grid, end, distance)] of every rising slewing edge of the
+    transistors: times from where the output has covered window[0] of its
+    step to where it has covered window[1], the edge's last time, and
+    ln(|OUT at that time - OUT| + RECOVERY_FLOOR) on the grid."""
+    time = _finite("time", np.asarray(time, dtype=float))
+    out = _finite("out", np.asarray(out, dtype=float))
+    try:
+        edges = segments(stim)
+    except ValueError as error:
+        raise FitError(str(error)) from None
+    largest = max(abs(step[0]) for _, _, step in edges)
+    grids = []
+    for first, last, step in edges:
+        if step[0] < SLEW_EDGE_SHARE * largest:
+            continue
+        final = out[last - 1]
+        share = (out[first:last] - out[first]) / (final - out[first])
+        if share.max() < window[1]:
+            raise FitError("a rising edge does not reach the recovery window")
+        begin = time[first + int(np.argmax(share >= window[0]))]
+        end = time[first + int(np.argmax(share >= window[1]))]
+        grid = np.linspace(begin, end, RECOVERY_POINTS)
+        distance = np.log(np.abs(final - np.interp(grid, time, out)) + RECOVERY_FLOOR)
+        grids.append((grid, float(time[last - 1]), distance))
+    if not grids:
+        raise FitError("the step has no rising slewing edge")
+    return grids
+
+
+def recovery_residual(grids, time, out):
+    """The model's log distance from each edge's end less the transistors',
+    on the grids of recovery_grids()."""
+    time = _finite("time", np.asarray(time, dtype=float))
+    out = _finite("out", np.asarray(out, dtype=float))
+    parts = []
+    for grid, end, distance in grids:
+        final = np.interp(end, time, out)
+        parts.append(np.log(np.abs(final - np.interp(grid, time, out)) + RECOVERY_FLOOR) - distance)
+    return np.concatenate(parts)
+
+
+def recovery(residual, start=(0.3, 50e-9), iterations=15):
+    """Return (kr, taur, rms) that bring residual(kr, taur) closest to zero;
+    each call of residual is one model run."""
+    def scaled(p):
+        return residual(math.exp(p[0]), math.exp(p[1]))
+    p, r = _least_squares(scaled, np.log(start), iterations)
+    return math.exp(p[0]), math.exp(p[1]), float(math.sqrt(np.mean(r ** 2)))
 
 
 # ----------------------------------------------------------------------------

@@ -26,6 +26,39 @@ def close(value, expected, tolerance=TOLERANCE):
     return abs(value - expected) <= tolerance * abs(expected)
 
 
+# local loop of the cascode compensation: a pole pair near 35 MHz and a
+# third pole on the second
+WIDE_FP2, WIDE_FZ, F0, Q0 = 39e6, 7.2e6, 35e6, 4.5
+
+
+def resonant_gain():
+    return fitting.resonant(FREQUENCY, A0, ZERO_FP1, WIDE_FP2, WIDE_FZ, F0, Q0)
+
+
+def test_wide_loop_recovers_the_pole_pair():
+    gain = resonant_gain()
+    found = fitting.wide_loop(FREQUENCY, gain, fitting.open_loop(FREQUENCY, gain, BETA))
+    assert close(found["f0_hz"], F0) and close(found["q0"], Q0)
+    assert close(found["fz_hz"], WIDE_FZ) and close(found["fp2_hz"], WIDE_FP2)
+    assert close(found["fp1_hz"], ZERO_FP1)
+    assert found["band_hz"] > F0
+    assert found["fit_rms_db"] < 0.01 and found["crossover_band_rms_db"] < 0.01
+
+
+def test_wide_loop_needs_a_resonance():
+    gain = fitting.pole_zero(FREQUENCY, A0, ZERO_FP1, ZERO_FP2, FZ)
+    with pytest.raises(FitError, match="resonance"):
+        fitting.wide_loop(FREQUENCY, gain, fitting.open_loop(FREQUENCY, gain, BETA))
+
+
+def test_wide_loop_needs_the_band_past_the_peak():
+    keep = FREQUENCY < 1.1 * F0
+    gain = resonant_gain()[keep]
+    loop = fitting.open_loop(FREQUENCY[keep], gain, BETA)
+    with pytest.raises(FitError):
+        fitting.wide_loop(FREQUENCY[keep], gain, loop)
+
+
 # ----------------------------------------------------------------------------
 # Open loop
 # ----------------------------------------------------------------------------
@@ -119,6 +152,57 @@ def test_input_capacitance_rejects_inductive_or_outside_reads():
 
 
 # ----------------------------------------------------------------------------
+# Pole pair against the output current
+# ----------------------------------------------------------------------------
+
+IQ, KQ, KW = 53e-6, 7000.0, 1200.0
+
+
+def loaded_pairs(currents):
+    shift = np.asarray(currents) - IQ
+    return Q0 * np.exp(KQ * shift), F0 * np.exp(KW * shift)
+
+
+def test_load_dependence_recovers_both_rates():
+    currents = [IQ, IQ - 50e-6, IQ + 50e-6]
+    found = fitting.load_dependence(currents, *loaded_pairs(currents), IQ)
+    assert close(found["kq"], KQ) and close(found["kw"], KW) and found["fit_rms"] < 1e-9
+
+
+def test_load_dependence_reads_the_pair_at_the_fit_current():
+    currents = [IQ - 40e-6, IQ, IQ + 60e-6]
+    q0, f0 = loaded_pairs(currents)
+    found = fitting.load_dependence(currents, 1.1 * q0, f0, IQ)
+    assert close(found["kq"], KQ) and close(found["kw"], KW)
+
+
+def test_load_dependence_needs_both_sides_and_the_fit_current():
+    with pytest.raises(FitError, match="both sides"):
+        currents = [IQ, IQ + 20e-6, IQ + 50e-6]
+        fitting.load_dependence(currents, *loaded_pairs(currents), IQ)
+    with pytest.raises(FitError, match="fit's output current"):
+        currents = [IQ - 50e-6, IQ + 10e-6, IQ + 50e-6]
+        fitting.load_dependence(currents, *loaded_pairs(currents), IQ)
+    with pytest.raises(FitError, match="three"):
+        currents = [IQ, IQ + 50e-6]
+        fitting.load_dependence(currents, *loaded_pairs(currents), IQ)
+    with pytest.raises(FitError, match="not positive"):
+        currents = [IQ - 50e-6, IQ, IQ + 50e-6]
+        q0, f0 = loaded_pairs(currents)
+        fitting.load_dependence(currents, -q0, f0, IQ)
+
+
+def test_load_probe_reads_and_loads_copy_o():
+    text = fit.load_probe((fit.BENCHES / "model_ac.sp").read_text())
+    assert "Xampo vddo 0 inpo_a inno_a outo_a eno ls_amplifier\n" in text
+    assert "Vouto outo_a outo 0\n" in text
+    assert f"Iloado outo 0 dc {fit.LOAD_MARK}\n" in text
+    assert re.search(r'(?m)^echo "op_iout_o_a = \$&op_iout_o_a"$', text)
+    with pytest.raises(fit.BenchError):
+        fit.load_probe(text.replace("Xampo", "Xother"))
+
+
+# ----------------------------------------------------------------------------
 # Slew rates
 # ----------------------------------------------------------------------------
 
@@ -159,6 +243,32 @@ def test_slew_rates_need_both_directions():
     keep = time < 3e-6
     with pytest.raises(FitError):
         fitting.slew_rates(time[keep], out[keep], stim[keep])
+
+
+def test_recovery_residual_is_zero_on_the_same_waveform():
+    time, out, stim = slewing_step(1.0e6, 0.7e6)
+    grids = fitting.recovery_grids(time, out, stim)
+    assert len(grids) == 1
+    assert np.max(np.abs(fitting.recovery_residual(grids, time, out))) < 1e-9
+    # a slower tail reads as a positive residual
+    slower = slewing_step(1.0e6, 0.7e6, tau=60e-9)[1]
+    assert np.mean(fitting.recovery_residual(grids, time, slower)) > 0
+
+
+def test_recovery_grids_lie_on_the_rising_edge_within_its_window():
+    time, out, stim = slewing_step(1.0e6, 0.7e6)
+    (grid, end, distance), = fitting.recovery_grids(time, out, stim)
+    low, high = fitting.RECOVERY_WINDOW
+    share = (np.interp(grid, time, out) - 0.35) / 0.25
+    assert 0.5e-6 < grid[0] < grid[-1] < end <= 3.5e-6
+    assert low - 0.01 < share[0] and share[-1] < high + 0.01
+
+
+def test_recovery_finds_the_minimum_of_its_residual():
+    def residual(kr, taur):
+        return np.array([math.log(kr / 0.4), math.log(taur / 80e-9), math.log(kr * taur / 32e-9)])
+    kr, taur, rms = fitting.recovery(residual)
+    assert close(kr, 0.4) and close(taur, 80e-9) and rms < 1e-3
 
 
 # ----------------------------------------------------------------------------

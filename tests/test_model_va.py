@@ -23,11 +23,15 @@ TOLERANCE = 1e-3                   # relative, on every response
 
 # Knees of 1 mV, 0.68 V from the limits, leave the soft limit's slope at 1
 PARAMETERS = {
-    "a0": 1e4, "fp1": 400.0, "fp2": 11.6e6, "fz": 5.8e6, "sr_rise": 2e6, "sr_fall": 2e6,
+    "a0": 1e4, "fp1": 400.0, "fp2": 39e6, "fz": 7.2e6, "fp3": 39e6, "f0": 35e6, "q0": 4.5,
+    "kq": 8000.0, "kw": 1500.0, "iq": 0.0,
+    "sr_rise": 2e6, "sr_fall": 2e6, "kr": 0.6, "taur": 40e-9,
     "vos": 0.0, "vo0": 0.5, "dhi": 0.02, "dlo": 0.0, "shi": 1e-3, "slo": 1e-3, "vsup": 1.2,
     "kin": -4e-5, "kout": 0.03, "fzs": 2.3e6, "fps": 10.6e6, "rout": 10.0, "ccm": 0.1e-12, "cdif": 0.15e-12,
 }
 INPUT_DC = 0.3
+LOAD_A   = 50e-6                   # DC load drawn from OUT of the loaded copy
+XMAX     = 3                       # bound on the pair's load exponents
 
 
 @pytest.fixture(scope="module")
@@ -57,6 +61,12 @@ Vps  ps 0 dc {INPUT_DC}
 Vns  ns 0 dc {INPUT_DC}
 Nsupply vdds 0 ps ns outs amp
 
+* open loop with a DC load on OUT
+Vpl  pl 0 dc {INPUT_DC} ac 1
+Vnl  nl 0 dc {INPUT_DC}
+Nload vdd 0 pl nl outl amp
+Iload outl 0 dc {LOAD_A}
+
 * input admittance: AC on INN
 Vpy  py 0 dc {INPUT_DC}
 Vny  ny 0 dc {INPUT_DC} ac 1
@@ -67,6 +77,7 @@ pre_osdi {osdi}
 set num_threads=1
 ac dec 10 1e3 1e8
 let gain = v(outg)
+let loaded = v(outl)
 let supply = v(outs)
 let ipp = -i(Vpg)
 let inp = -i(Vng)
@@ -74,7 +85,7 @@ let ipn = -i(Vpy)
 let inn = -i(Vny)
 set wr_singlescale
 set wr_vecnames
-wrdata {folder / 'responses.txt'} gain supply ipp inp ipn inn
+wrdata {folder / 'responses.txt'} gain loaded supply ipp inp ipn inn
 .endc
 .end
 """
@@ -82,7 +93,7 @@ wrdata {folder / 'responses.txt'} gain supply ipp inp ipn inn
     run = subprocess.run(["ngspice", "-b", "responses.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     assert run.returncode == 0 and "error" not in log.lower(), log
-    names = ("gain", "supply", "ipp", "inp", "ipn", "inn")
+    names = ("gain", "loaded", "supply", "ipp", "inp", "ipn", "inn")
     frequency, *arrays = columns(read(folder / "responses.txt"), "frequency", complex_names=names)
     return frequency, dict(zip(names, arrays))
 
@@ -91,17 +102,21 @@ def relative_error(value, expected):
     return float(np.max(np.abs(value / expected - 1)))
 
 
-def open_loop(frequency):
+def open_loop(frequency, f0=PARAMETERS["f0"], q0=PARAMETERS["q0"]):
     p = PARAMETERS
-    return fitting.pole_zero(frequency, p["a0"], p["fp1"], p["fp2"], p["fz"])
+    return fitting.resonant(frequency, p["a0"], p["fp1"], p["fp2"], p["fz"], f0, q0, p["fp3"])
 
 
-def test_open_loop_is_two_poles_and_the_zero(responses):
+def test_open_loop_is_three_poles_the_zero_and_the_pair(responses):
     frequency, data = responses
     assert relative_error(data["gain"], open_loop(frequency)) < TOLERANCE
-    # the zero is seen: two poles alone are off by more than 10 % at the top
-    two_poles = fitting.two_pole(frequency, PARAMETERS["a0"], PARAMETERS["fp1"], PARAMETERS["fp2"])
+    # the zero and the pair are seen: two poles alone or no pair are off by
+    # more than 10 % at the top
+    p = PARAMETERS
+    two_poles = fitting.two_pole(frequency, p["a0"], p["fp1"], p["fp2"])
     assert relative_error(data["gain"], two_poles) > 0.1
+    no_pair = fitting.resonant(frequency, p["a0"], p["fp1"], p["fp2"], p["fz"], 1e15, 0.5, p["fp3"])
+    assert relative_error(data["gain"], no_pair) > 0.1
 
 
 def test_supply_reaches_the_input_and_the_output_through_its_shape(responses):
@@ -120,3 +135,14 @@ def test_input_admittance_is_symmetric(responses):
     assert relative_error(data["inp"], -s * PARAMETERS["cdif"]) < TOLERANCE
     assert relative_error(data["ipn"], -s * PARAMETERS["cdif"]) < TOLERANCE
     assert relative_error(data["inn"], s * both) < TOLERANCE
+
+
+def test_the_pair_follows_the_output_current(responses):
+    frequency, data = responses
+    p = PARAMETERS
+    shift = LOAD_A - p["iq"]
+    q0 = p["q0"] * math.exp(XMAX * math.tanh(p["kq"] * shift / XMAX))
+    f0 = p["f0"] * math.exp(XMAX * math.tanh(p["kw"] * shift / XMAX))
+    assert relative_error(data["loaded"], open_loop(frequency, f0, q0)) < TOLERANCE
+    # the unloaded pair is more than 10 % away near the resonance
+    assert relative_error(data["loaded"], open_loop(frequency)) > 0.1
