@@ -8,13 +8,15 @@ PYTHON    ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 MODEL  := build/model/ls_amplifier_model.osdi
+LOGIC  := build/logic/lc_clock.vvp
+CURRENT := signoff/lantern_current.toml
 
 LEAVES := ls_reference ls_bias ls_gain ls_output ls_network
 LEVELS := ls_amplifier lantern_sense
 GDS    := $(LEAVES:%=build/gds/%.gds) $(LEVELS:%=build/gds/%.gds)
 LEF    := build/gds/lantern_sense.lef
 
-.PHONY: all setup test layout model rules plots curves transfer sim signoff crossings supply-noise clean
+.PHONY: all setup test layout model logic rules plots curves transfer sim current signoff crossings supply-noise clean
 
 all: test
 
@@ -24,9 +26,10 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
 	command -v xschem >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq xschem >/dev/null
+	command -v iverilog >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq iverilog >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
-	@for tool in ngspice openvaf signoff xschem; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice openvaf signoff xschem iverilog vvp; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # measurement code tests
 test:
@@ -54,6 +57,15 @@ $(MODEL): model/ls_amplifier_model.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# the current channel's clock logic for d_cosim, and its Icarus testbenches
+logic: $(LOGIC)
+	$(PYTHON) -m measure.logic bench
+	$(PYTHON) -m measure.logic reset
+
+$(LOGIC): rtl/lc_clock.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s lc_clock -o $@ $<
+
 # own measure of LU.b and the wide-metal spacing rules on every drawn block
 rules: layout
 	$(PYTHON) -m measure.layout_rules $(GDS)
@@ -79,6 +91,10 @@ BENCH  ?= transfer
 CORNER ?= typical
 sim: $(GDS) $(MODEL)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one current channel bench at one corner: make current BENCH=step
+current: $(LOGIC)
+	signoff sim $(CURRENT) $(BENCH) --corner $(CORNER)
 
 # whole sign-off, every corner and the mismatch row
 signoff: $(GDS) $(MODEL)

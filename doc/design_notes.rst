@@ -460,6 +460,8 @@ neither was kept. Fitting the slew rates to the settling time itself would
 make the comparison circular, and was not done. This stays open as a
 weakness of the model, not of the circuit.
 
+The gap was closed later, in three recorded attempts (note 45).
+
 28 Shutdown current above 1 uA at fast_hot
 ==========================================
 
@@ -649,3 +651,297 @@ current. The start-up device is checked as before. The figure read
 of 19:29, extracted assembly), and the start-up fault still reads 100 %.
 The per-stage supply currents are given instead by the gain stage's own
 configuration and by ls_amplifier's, which reads 131 uA at typical.
+
+38 A resonance near 30 MHz sets the gain margin
+===============================================
+
+The loop gain of the extracted assembly falls through 180 deg of lag near
+23 MHz and then rises again, from -13.2 dB at 20 MHz to a peak of -11.0 dB
+at 28 MHz, so the gain margin is set by that peak and not by the roll-off
+(12.9 dB at slow_cold and SENSE_P = 0.5 V). The loop bench writes the
+responses of GP, GN, CN and OUT of its voltage-injection copy beside the
+loop gain. In that run (signoff sim of the loop bench, slow_cold, extracted
+assembly) all four peak at the same 28.2 MHz against the 1 V injection:
+GP at +22.2 dB (+4.2 dB at 10 MHz), GN at +15.6 dB (-13.2 dB), CN at
++11.8 dB (-12.1 dB) and OUT at +12.2 dB (-8.8 dB). A scratch copy of the
+same run that also wrote the input stage's fold node, mirror, tail and INN
+and every bias line found none of them above +0.7 dB there, and VPF, the
+highest, only follows GP through the floating source.
+
+The resonance is therefore the local loop of the cascode compensation:
+OUT drives CN through the compensation capacitors, which are a short at
+28 MHz, the NMOS cascode carries that current to GN and across the
+floating source to GP, and the output devices close the loop on OUT
+against the load. The poles of GP and of CN form the pair. The own row
+gain_margin holds at least 10 dB from the loop bench, the worse of SENSE_P
+= 0.5 and 1.1 V, at every corner. The circuit was left as it is, since the margin already
+reads 12.9 to 14.3 dB over the corners.
+
+39 Break-before-make gaps opened the folded branches
+====================================================
+
+The first current channel cut drove CH2 and CH2L break-before-make, like
+CH1. In each gap of about 4 ns both switches of a fold node were open, so
+the fold sources and the sinks lost their paths into the cascodes, and
+about 50 fC a transition was pumped into the compensation node. The
+averaged OUT_I moved by about +3.5 mV (140 uV at the shunt) and carried a
+24 mV p-p spike train (scratch run with ideal phase lines, typical).
+
+Fix: CH2 and CH2L are wired to the opposite phase's lines, a straight switch
+conducting while X2 is low and a crossed one while S2 is low, so both sets
+conduct in the gap and the two fold nodes are briefly shorted instead of
+left open. CH1 stays break-before-make, since shorting the pair's gates
+would short INP to INN through the network. The shift fell to about
++30 uV at OUT_I and the spikes to 1.7 mV p-p in the same run.
+
+40 Cascode bias from a resistor drop failed at fast_hot
+=======================================================
+
+The first cut set VP2 and VN2 with an I x R drop in rppd. The drop grows with
+the PTAT reference current at fast_hot while every VGS falls, so all four
+cascodes of lc_gain ran in triode there (PMOS VSD 0.09 V, NMOS 0.06 V) and
+the first stage gave 27 to 32 dB.
+
+Fix: VP2 comes from a stack of a cascode replica, a PMOS in triode whose drop
+rises with temperature and a wide NMOS diode whose drop falls, and the NMOS
+load cascodes are regulated by a common-source NMOS each, whose VGS sets the
+sink's VDS and follows the devices. The cascodes are saturated at every
+corner (margins bench). The sinks themselves are still in triode at fast_hot
+(the open items of the current channel list it).
+
+41 The ripple loop closed with the wrong sign
+=============================================
+
+With lc_ripple's FA port on lc_gain's FA, the ripple loop was positive and
+ran into its integrator's clamp within about 15 us (scratch run around the
+amplifier with a 1 mV pair offset, typical). lc_ripple raises its FA
+current for a triangle that rises while S3 is high, and in lc_gain's
+straight state FA feeds the output side.
+
+Fix: lc_amplifier connects the ripple block's FA port to FB and its FB port
+to FA. The ripple then fell from 16.1 to 0.58 mV p-p with the same offset.
+
+42 A second co-simulation in one ngspice run crashes it
+=======================================================
+
+The start-up and clock-stop benches first held two and four copies of the
+channel in one deck. ngspice can hold only one Icarus co-simulation a
+process, and the second d_cosim instance crashed it. The co-simulation also
+cannot be restarted, so an operating point ahead of a transient, a second
+transient or an alterparam leaves RUN low and ngspice only warns.
+
+Fix: every deck that places the clock logic holds one copy and runs one
+transient. The two reset cases of the start-up row and the four stops of
+the clock-stop row are runs of their own, chosen by conditions of the row,
+and the AC benches hold the choppers with fixed phase lines
+(benches/lc_held.spice) and place no logic.
+
+43 RESET_N released on a CLK edge
+=================================
+
+The first decks released RESET_N from 1.000 to 1.001 us, while CLK rises at
+every multiple of 250 ns, so the release and a CLK edge crossed half of VDD
+within a picosecond of each other, and which edge the synchroniser saw
+first was left to the step control. The read windows of two otherwise
+equal transfer runs differed by one CLK period.
+
+Fix: RESET_N is released at 1.1 us, in the middle of a CLK high phase. RUN
+then rises at 5.5 us and CHOP first rises at 6.5 us in every bench, and the
+clock-stop bench places its stops from these times.
+
+44 The AC source rode on both shunt ends
+========================================
+
+The first open-loop gain bench read 28.5 dB, the noise gain, in both phases
+and at both output levels. SHUNT_P was written as a source on top of
+SHUNT_N, so the AC signal moved both ends together, the input difference
+at the amplifier was the network's common-mode leak, and OUT_I barely
+moved.
+
+Fix: SHUNT_P is its own source to ground. The bench then read 77.7 and
+93.1 dB at OUT_I = 0.075 and 0.625 V (typical, held in either phase).
+
+45 Model settling within 5 % of the transistors
+===============================================
+
+The model settled 5.80, 9.49 and 14.50 % away from the transistors at
+typical, slow_cold and fast_hot (model bench, signoff sim on the extracted
+assembly, before any change). Two causes were read from the transistor
+waveforms. At fast_hot the linear tail was faster in the transistors (35 ns
+against 41 ns), because the open-loop fit stopped near 3 times the crossover
+and missed the resonance of note 38. At typical and slow_cold a rising edge
+cuts off the left cascode of ls_gain: the node between the left cascode and
+the left floating source rises by about 400 mV and recovers over 110 to
+216 ns, while OUT rises at a steady slope well below its linear rate.
+Falling edges barely move that node.
+
+Three attempts were made, each a complete fit run at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Term
+     - Fitted from
+     - typical
+     - slow_cold
+     - fast_hot
+   * - before
+     - two poles, a zero, one slew limit
+     - open loop to 3 times the crossover, step slopes
+     - 5.80 %
+     - 9.49 %
+     - 14.50 %
+   * - 1
+     - a third pole and the local loop's pole pair,
+       (1 + s/(q0 w0) + s^2/w0^2) V(n5) = V(n4)
+     - open loop to 1.25 times the first gain peak above the crossover,
+       held to the same 0.5 dB bound
+     - 9.29 %
+     - 10.90 %
+     - 7.04 %
+   * - 2
+     - 1, plus a rising recovery state, taur dx/dt + x = max(a0 vd - i1, 0)
+       / (sr_rise c1), which takes kr sr_rise c1 x from the input stage's
+       current
+     - the rising edges' waveform from 75 to 99 % of the step, never their
+       settling time
+     - 2.10 %
+     - 1.86 %
+     - 5.39 %
+   * - 3
+     - 2, with the pair's q and w following the current that OUT sources,
+       q = q0 e^(kq (iout - iq)), w = w0 e^(kw (iout - iq))
+     - two more open-loop runs of the transistors with 50 uA drawn from and
+       pushed into OUT
+     - 2.08 %
+     - 1.90 %
+     - 4.75 %
+
+The third term is what the transistors show on a falling step at fast_hot:
+the output PMOS nearly turns off, the local loop of note 38 loses gain and
+its ringing almost disappears, while the model had rung alike on both
+edges. In the load sweep the pair's Q rose from 2.39 with 80 uA pushed into
+OUT to 6.01 with 120 uA drawn at fast_hot, at either output level. The fit
+keeps attempt 3. Its least margin is 0.25 % at fast_hot, where the falling
+edges still settle about 10 ns late, because the model leaves out the
+compensation current that the output devices also carry. OpenVAF dropped
+the cdif entries again when the pair's nodes were added (note 26), and
+each input's charge is now written in one ddt. tests/test_model_va.py and
+tests/test_model_fit.py hold the new terms to their equations.
+
+
+46 Clock edges set the current channel's run time
+=================================================
+
+A 74 us transfer run of the first complete channel took 6.4 minutes at
+typical with reltol 1e-4, and a first estimate of the whole sign-off came to
+about 50 minutes on 8 cores, against its 15. A 10 us run with rusage showed
+4276 accepted time points: each CLK edge (8 a microsecond) cost about 41
+and each CHOP edge about 116, and lc_watch alone added about 26 to every
+CLK edge, because it discharged its ramp capacitors hard on each one.
+
+Fix: lc_watch drives only the gates of two weak reset devices from CLK, so
+no node of it switches while CLK runs, and lc_driver serves its three
+groups from one gap generator with 70 devices in place of 138. The same
+10 us run takes 2603 points and about 10 s in place of 24 s. The
+configuration also runs at reltol 1e-3, where the typical transfer run of
+the first cut gave the same levels within 0.02 uV as at 1e-4 and took two
+thirds of the time, and at chgtol 1e-13. The typical transfer run of the
+final circuit (86 us of record, common mode 0.5 V) took 1 min 47 s with the
+default chgtol and 1 min 11 s with 1e-13, and its seven levels moved by at
+most 0.5 uV and its ripple by 0.02 mV (signoff sim, 23:35). chgtol 1e-12
+would halve the time again but moved the first cut's levels by up to
+0.7 uV and its ripple by 0.1 mV, and was not taken. The whole sign-off of
+the channel took 16 min 6 s on 8 cores with the default chgtol.
+
+47 A tied RESET_N left the clock logic unknown
+==============================================
+
+With RESET_N tied to VDD on a 10 us supply ramp, CHOP never toggled (startup
+bench, typical). The bridges' thresholds sit at half the corner's VDD, so
+CLK reached the logic only once the ramping supply passed 0.6 V, and RESET_N,
+tied to that supply, crossed the same threshold at the same moment. The
+logic never saw a CLK edge with its reset asserted and kept unknown
+states.
+
+Fix: lc_watch holds the logic's reset (RESETQ, RESET_N and a ready flag)
+until a capacitor charged from the reference crosses an inverter's
+threshold. The first delay, about 5 us after the reference starts, released
+too early at fast_hot, where the reference starts at a lower supply and
+charges faster, and CHOP again never toggled there (signoff run). At 0.6 pF
+the delay is about 10 us, and the tied case starts in 23.3, 31.1 and
+16.0 us at typical, slow_cold and fast_hot (signoff run of 23:33). With the supply up from the start the capacitor is charged at the
+operating point and RESETQ follows RESET_N.
+
+48 Cascode regulators carried an unchopped offset
+=================================================
+
+The regulated NMOS load cascodes of the second cut gave 30.4 and 20.1 uV
+sigma at the shunt at common modes 0.5 and 1.15 V (unchopped bench,
+typical), against a budget of 5 uV. A regulator's offset moved the VDS of
+whichever sink CH2L had connected, so it followed the column, not the sink,
+and was never chopped.
+
+Fix: each regulator senses its own sink's drain, and a switch set (CH2G),
+driven like CH2L, hands its output to the cascode connected to that sink,
+so the regulator is chopped with its sink. A second set (CH2S) holds the
+regulators' inputs during the gap, in which both halves of CH2L conduct and
+the sink drains step by 10 mV, which had raised the ripple from 0.50 to
+2.1 mV p-p. The unchopped sigma is now 3.2 and 4.6 uV at typical, 2.8 and
+4.8 uV at slow_cold and 7.2 uV at fast_hot, where the PMOS cascodes of
+1500 um2 each dominate because the sinks run in triode.
+
+49 The open-loop gain falls short at the low output end
+=======================================================
+
+The open-loop gain with the choppers held is 82 dB at OUT_I = 0.075 V
+against 90 dB (aol bench, typical), although the first stage gives about
+78 dB. At 75 mV the output NMOS cannot saturate, so its gm/gds is about 5
+at any length and the output stage gives -7 to +7 dB there. At fast_hot the
+sinks of lc_gain also run in triode, by about 0.1 V, and the first stage
+loses gain, which leaves 62 dB. Saturating the output NMOS needs a VGS of
+about 0.2 V while GN must stay near 0.4 V for sink, CH2L and cascode, so
+the fix is a change of topology (a level shift between GN and the output
+gate, or a third stage), not sizing. The row stays open with its figure.
+
+50 A very low dominant pole moved the loop gain's first phase
+=============================================================
+
+With the regulated cascodes the loop gain at 10 Hz already lagged by
+12.9 deg at slow_cold, and measure.loop refused the sweep, as it must for a
+phase that is not near 0 at its start. The dominant pole lies near 30 Hz.
+
+Fix: the loop bench sweeps from 0.01 Hz, and the open-loop gain bench reads
+its DC gain at 1 Hz from a sweep that starts at 0.1 Hz.
+
+51 The ripple loop's own mismatch reached the output
+====================================================
+
+The first full sign-off of the current channel passed 3 of 40 mismatch
+samples at slow_cold, with offset-like errors from -1930 to +1470 uV at the
+shunt and 6 to 52 mV p-p of ripple at OUT_I. In sample 17 the chopping with
+the ripple loop held still left -1.1 mV at the shunt, and with the ripple
+loop running the ripple grew to 45 mV p-p. Giving the mismatch to one block
+at a time (the sample's deck with mm_ok=0 on every other block's MOS) left
+-8 uV with lc_gain alone, +11 uV with lc_output alone and -274 uV with
+lc_ripple alone, so the amplifier's chopping worked and the ripple block
+did not.
+
+Its common-gate stage had a signal branch and a dummy branch, one on each
+integrating capacitor. Their DC currents differed by about 100 nA, which
+CH3 turned into a square wave on the integrator, a triangle of about 30 mV
+at ia - ib and about 2 uA p-p into the fold nodes. CH2 brought that back to
+OUT_I as the large ripple and pushed OUT_I near 35 mV, where the output
+stage is no longer linear, and the average moved.
+
+Fix: one common-gate branch feeds both capacitors in turn, so its DC error
+is common mode, and the integrator's common mode trims the branch's sink
+through a loop slower than a chopping phase. The correction tail is halved.
+With the mismatch of lc_ripple alone the error is within about 6 uV in three
+samples, and sample 17 with every mismatch reads -34 to -72 uV in place of
+-1302 to -1930 uV (scratch runs of the sample's deck, slow_cold). A first
+run of three samples on the sign-off's bench still missed one sample at
+118 uV. Its last level was still falling at the read, 4.5 us after a 0.5 V
+step at OUT_I, and settles near 90 to 95 uV, so the bench's levels were
+lengthened to 16 us.

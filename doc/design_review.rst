@@ -290,3 +290,180 @@ yet are said to be so, and stand in signoff/pending.
        -0.23 and -0.10 V at typical, slow_cold and fast_hot (run of 19:29,
        extracted assembly), shallower than the -0.25 to -0.45 V estimated, and no row
        moved.
+
+5 Current channel reviews
+=========================
+
+The current channel's plan was read by three reviews before and during
+its first transistor cut, recorded in the current channel's review record.
+Each finding below is given with the fix taken into the plan and what
+covers it here. Figures name their run, and a part not built yet says
+so and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The first plan's nulling path merged with the main loop into a
+       damped pair near 38 kHz, so a 20 mV step overshot by about 70 mV
+       and a slow nulling loop could not null within the 50 us start-up.
+     - serious
+     - Chopping moved into the main path, with a ripple-reduction loop
+       that works at the chopping frequency only.
+     - step_settling and transfer rows (benches/lc_step.sp,
+       benches/lc_transfer.sp) at every corner, met: 5.2, 7.2 and 5.6 us against 20 us at typical, slow_cold and fast_hot (signoff run of 23:33, schematic).
+   * - C2
+     - The ripple figure counted gm_aux/gm1 twice and used the DC noise
+       gain at 500 kHz.
+     - minor
+     - Ripple budgeted again from the ripple loop's attenuation.
+     - ripple row (benches/lc_ripple.sp): 0.54, 0.58 and 1.26 mV against 2 mV (same run); the 40 mismatch samples read 1.3 to 8.9 mV in their read windows, spikes included, so the ripple row's limit holds only without mismatch. The mismatch samples of
+       benches/lc_ends.sp print their ripple too.
+   * - C3
+     - The error budget did not close: the common-mode term follows the
+       difference of the two ratios, and 80 dB of gain leaves 52 uV.
+     - serious
+     - Resistor units of twice the area, open-loop gain of 90 dB, the
+       common-mode term as a ratio difference.
+     - lc_network's units; open_loop_gain row; transfer_mismatch row with
+       40 samples at slow_cold: 0.90 (36 of 40 samples within 100 uV, worst 163 uV; signoff sim at 23:45), missed and listed in signoff/pending (design note 51).
+   * - C4
+     - The tail's headroom at 0.485 V ignored the body effect.
+     - serious
+     - Pair and tail in weak inversion, 20 mV of margin shown at ss, 0 C,
+       1.14 V.
+     - own row tail_margin (benches/lc_margins.sp), least 48.2 mV (same run) at
+       slow_cold.
+   * - C5
+     - A stopped CLK freezes a chopper in either phase and the nulling
+       amplifier nulls to its own offset.
+     - serious
+     - lc_watch raises HOLD within 1 us of the last CLK edge, HOLD forces
+       every chopper straight and holds the ripple loop.
+     - clock_stop row, CLK stopped in either phase at either level (four
+       runs a corner): at most 0.047 mV against 1 mV, choppers straight and the ripple loop held 0.22 to 0.63 us after the stop (same run).
+   * - C6
+     - The integrator winds up beyond the readable range and takes about
+       75 us to recover.
+     - serious
+     - The ripple integrator's swing is clamped and a hold re-centres it;
+       an over-range row.
+     - over_range row (50 and -10 mV for 100 us): at most 8.2 us against 30 us (same run).
+   * - C7
+     - The nulling stage's output floats in the 250 ns gaps and holds,
+       and kicks OUT_I at release.
+     - minor
+     - Gaps of a few ns from an analog break-before-make driver; a held
+       integrator has its nodes shorted.
+     - lc_driver (gaps 2.4 to 4.2 ns by its own scratch bench);
+       clock_stop, step and ripple rows.
+   * - C8
+     - RESET_N released at 1 us of a 10 us supply ramp reaches unpowered
+       logic.
+     - minor
+     - The start-up bench releases RESET_N after the ramp, and a case
+       holds it tied to VDD.
+     - startup row, both cases as runs of their own: 12.6 to 31.1 us against 50 us (same run). The tied
+       case needed a power-on reset (design note 47).
+   * - C9
+     - The transfer bench as described costs 358 us a sample, 36 minutes
+       on 8 cores for 40 samples, with the logic as standard cells.
+     - minor
+     - The logic runs through d_cosim; the samples read 0 and 20 mV at
+       both common modes; every bench priced, a typical transfer run
+       timed.
+     - The channel's sign-off took 10 min 33 s on 8 cores (run of 23:33), and the README records each bench's record length and the CI run's time. Run-time work in
+       design note 46.
+   * - C10
+     - The channel alone is about 0.05 mm2 before its integrator
+       capacitors.
+     - minor
+     - A two-channel budget with the current channel at most 0.08 mm2 in
+       its specification.
+     - Not built yet: nothing is drawn, and the area stands in
+       signoff/pending (lantern_current_area).
+   * - C11
+     - The NMOS cascode load lies after CH2, so its sinks' mismatch is
+       demodulated to an offset of about 0.26 mV sigma.
+     - serious
+     - CH2L on the sources of the NMOS load cascodes; the ripple loop's
+       range covers pair, fold sources and sinks.
+     - transfer_mismatch row: 0.90 (36 of 40 samples within 100 uV, worst 163 uV; signoff sim at 23:45), missed and listed in signoff/pending (design note 51). The mismatch of lc_gain alone
+       leaves -8 uV in the worst sample (design note 51).
+   * - C12
+     - On-chip wiring in the 5 kohm arms is a gain error.
+     - serious
+     - Each arm's wiring at most 0.5 ohm and matched within 0.15 ohm,
+       shown on the drawn network.
+     - Not built yet: the network is not drawn (signoff/pending,
+       lantern_current_layout).
+   * - C13
+     - The post-reset hold left the ripple integrator free with CH3
+       static.
+     - serious
+     - The integrator is held and re-centred whenever chopping is held,
+       and the hold after reset is 16 CLK periods.
+     - lc_driver's RH (high while RUN is low or HOLD is high); startup
+       row: 12.6 to 31.1 us against 50 us (same run).
+   * - C14
+     - 90 dB of open-loop gain was assumed where the voltage channel's
+       stages give 73.5 to 80 dB; the output current at 0.075 V was
+       backwards.
+     - serious
+     - A gain split of about 66 dB and 24 dB or more, shown on the
+       schematic first; the headroom row corrected.
+     - aol bench, held in either phase at OUT_I = 0.075 and 0.625 V: 82.4, 85.7 and 62.1 dB against 90 dB (same run).
+       Missed at the low end and at fast_hot (design note 49), listed in
+       signoff/pending.
+   * - C15
+     - The PMOS cascodes and NMOS load cascodes lie between CH2 and CH2L
+       and are not chopped; the full-scale budget became 122 uV.
+     - serious
+     - A budget of 5 uV sigma for those devices, met by large PMOS
+       cascodes and fold sources with 0.2 V, shown by a run that varies
+       only them.
+     - own row unchopped_offset (measure/lc_unchopped.py, one sigma on
+       each device in a copy of lc_gain, both held phases): 3.95 and 4.14 uV at typical and slow_cold, 5.96 uV at fast_hot against 5 uV, listed in signoff/pending
+       (design note 48).
+   * - C16
+     - On the sink side of CH2L the compensation would be swapped onto
+       the mirror's diode side in one phase.
+     - minor
+     - The capacitor returns to the output-side cascode's source, on the
+       cascode side of CH2L.
+     - lc_output's compensation to CN; phase_margin row, choppers held in
+       either phase: 85.4 deg least (same run).
+   * - C17
+     - Charge injection of CH2 and CH2L was not budgeted.
+     - minor
+     - 1 uV each, about 0.3 fC.
+     - CH2 and CH2L are small switches (1u and 0.6u by 0.13u), but their
+       injection has no bench of its own. It is inside the transfer and
+       ripple rows.
+   * - C18
+     - The gain with choppers held overstates the gain while chopping by
+       1 to 2 dB.
+     - minor
+     - The finite-gain term is 20 uV, and the gain with the choppers
+       running is printed too.
+     - The transfer bench prints aol_running_db from the averaged input
+       difference of its first and last levels: 77.0 to 96.1 dB (same run).
+   * - C19
+     - The bridges around the logic must follow the corner's supply.
+     - minor
+     - in_low equal to in_high at half of VDD, out_high at VDD.
+     - lc_amplifier's bridge models take {vdd}; every transient bench
+       runs the logic at the three corners.
+   * - C20
+     - Gaps of CH2 and CH2L that do not coincide leave about 0.9 mV of
+       glitch at each transition.
+     - minor
+     - One gap generator drives both.
+     - lc_driver drives CH2 and CH2L from the same lines (group 2);
+       ripple row: 0.54, 0.58 and 1.26 mV against 2 mV (same run); the 40 mismatch samples read 1.3 to 8.9 mV in their read windows, spikes included, so the ripple row's limit holds only without mismatch.
