@@ -13,6 +13,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.margins import statements
+
 ROOT = Path(__file__).resolve().parent.parent
 HELD = ROOT / "benches" / "lc_held.spice"
 GAIN = 25
@@ -31,17 +33,6 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # Netlist copy
 # ----------------------------------------------------------------------------
-
-def statements(text):
-    """Lines with continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def subcircuit(text, name):
     lines = statements(text)
