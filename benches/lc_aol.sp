@@ -3,6 +3,8 @@
 * Two copies close the difference loop with every chopper held, one
 * straight and one crossed, at the output level out_level. The AC signal
 * rides on SHUNT_N, so OUT_I/(INP - INN) is the differential gain alone.
+* The straight copy also splits it at GN into the first stage, GN/(INP - INN),
+* and the output stage, OUT_I/GN.
 * ----------------------------------------------------------------------------
 .include lc_held.spice
 
@@ -65,6 +67,12 @@ if ugf_crossed_hz < ugf_straight_hz
   let ugf_mhz = ugf_crossed_hz/1e6
 end
 echo "ugf_mhz = $&ugf_mhz"
+
+* gain split of the straight copy
+let first_s = db(v(xamps.gn)/(v(INPs) - v(INNs)))
+let output_s = db(v(OUTs)/v(xamps.gn))
+meas ac first_stage_db find first_s at=1
+meas ac output_stage_db find output_s at=1
 echo "read_at_hz = 1"
 .endc
 .end

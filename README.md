@@ -306,6 +306,15 @@ Further figures from the same run are given below.
 | ripple in the transfer bench's read windows, worse common mode | 1.19 mV | 0.74 mV | 1.71 mV | transfer |
 | time until every chopper is straight and the ripple loop held after CLK stops | 0.41 us | 0.63 us | 0.22 us | clock_stop |
 
+The aol bench splits the held gain at GN into the first stage and the output stage. The table below gives the split at the common mode of 0.5 V from `signoff sim signoff/lantern_current.toml aol` at each corner (2026-12-25, 23:53, schematic), run after the CI run of section 6 with the split added to the bench.
+
+| OUT_I | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 0.075 V, first + output stage | 80.8 + 2.5 dB | 81.1 + 7.4 dB | 68.5 - 6.5 dB |
+| 0.625 V, first + output stage | 69.6 + 29.7 dB | 69.3 + 31.8 dB | 61.3 + 26.8 dB |
+
+The first stage exceeds its planned 66 dB except at fast_hot, and the output stage gives its 24 dB only at the upper end.
+
 The loop crossover lies 2.1 to 3.5 times below the chopping frequency, against the 4 that the plan assumes, because 5 pF of compensation gives the planned unity-gain frequency with the denser input pair. The ripple row reads no mismatch; in the 40 mismatch samples the ripple in the read windows, spikes included, reads 1.3 to 8.9 mV p-p (23:45), and the switching spikes and a step between the two phases that the ripple loop cannot remove make most of it. The open-loop gain is short at OUT_I = 0.075 V, where the output NMOS cannot saturate, and at fast_hot, where the sinks run in triode (design note 49).
 
 The benches are priced from their record lengths. A typical transfer run (86 us of record) took 1 min 11 s alone (23:35), about 0.82 s per simulated microsecond; the table below lists the records of one sign-off, and the whole run took 10 min 33 s on 8 cores (72 CPU minutes).
