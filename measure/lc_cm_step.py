@@ -4,13 +4,12 @@
 
 import numpy as np
 
-from measure.lc_settle import chop_edges, chop_period, edges_of, final_mean, sliding_mean
+from measure.lc_settle import averaged, edges_of, final_mean
 from measure.wrdata import DataError, columns, run
 
 
 def excursion(time, out, common_mode, chop):
-    edges = chop_edges(time, chop)
-    ends, means = sliding_mean(time, out, chop_period(edges))
+    edges, _, ends, means = averaged(time, out, chop)
     steps = edges_of(time, common_mode)
     first = steps[0][0]
     before, window = final_mean(time, out, edges, first)

@@ -57,6 +57,15 @@ def sliding_mean(time, values, period):
     return ends, means
 
 
+def averaged(time, out, chop):
+    """CHOP's rising edges, its period, and OUT_I's sliding one-period mean
+    as (edges, period, ends, means)."""
+    edges = chop_edges(time, chop)
+    period = chop_period(edges)
+    ends, means = sliding_mean(time, out, period)
+    return edges, period, ends, means
+
+
 def final_mean(time, values, edges, end):
     """Mean over the last FINAL_PERIODS whole periods that end by end."""
     before = edges[edges <= end]

@@ -4,8 +4,7 @@
 
 import numpy as np
 
-from measure.lc_settle import (chop_edges, chop_period, final_mean, settle_time,
-                               sliding_mean)
+from measure.lc_settle import averaged, final_mean, settle_time
 from measure.wrdata import DataError, columns, constant, run
 
 # Reference current band and the span of its final value
@@ -26,11 +25,10 @@ def bias_time(time, reference):
 
 
 def startup_time(time, out, reference, chop, band):
-    edges = chop_edges(time, chop)
-    ends, means = sliding_mean(time, out, chop_period(edges))
+    edges, period, ends, means = averaged(time, out, chop)
     final, window = final_mean(time, out, edges, time[-1])
     settled = settle_time(ends, means, time[0], time[-1], final, band)
-    if settled >= time[-1] - time[0] - chop_period(edges):
+    if settled >= time[-1] - time[0] - period:
         raise DataError("OUT_I still moves at the end of the record")
     bias, current = bias_time(time, reference)
     return max(settled, bias), settled, bias, current, window[0]

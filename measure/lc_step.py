@@ -2,16 +2,14 @@
 # lc_step.py    current channel settling after each shunt step
 # ----------------------------------------------------------------------------
 
-from measure.lc_settle import (chop_edges, chop_period, edges_of, final_mean,
-                               settle_time, sliding_mean)
+from measure.lc_settle import averaged, edges_of, final_mean, settle_time
 from measure.wrdata import DataError, columns, constant, run
 
 
 def step_times(time, out, stimulus, chop, band):
     """(edge, settling time, final value, start of its final window) of every
     edge of the stimulus."""
-    edges = chop_edges(time, chop)
-    ends, means = sliding_mean(time, out, chop_period(edges))
+    edges, _, ends, means = averaged(time, out, chop)
     figures = []
     for edge, stop in edges_of(time, stimulus):
         final, window = final_mean(time, out, edges, stop)
