@@ -55,7 +55,7 @@ and say so. No other figure does. The runs are listed in the table below.
    :widths: 8 52 20 20
 
    * - Run
-     - Command, 2026-12-25
+     - Command, 2026-12-25 unless stated
      - View
      - Result
    * - A
@@ -67,9 +67,13 @@ and say so. No other figure does. The runs are listed in the table below.
      - extracted
      - figures only
    * - C
-     - ``make supply-noise`` (21:45), after the model change of design note 45
-     - model, extracted at typical
-     - figures only
+     - ``make supply-noise`` (2026-12-26, 09:38 to 09:46), with the model of
+       design note 52; it first runs the model bench at every corner
+       (``signoff sim signoff/lantern_sense.toml model``), which fits the
+       model it uses
+     - model, extracted
+     - model_settling, model_start_settling and model_start_level met at
+       every corner; figures
    * - D
      - ``signoff sim signoff/ls_network.toml ratio --corner slow_cold --samples 40``,
        before the compensation change, on the same network
@@ -83,11 +87,6 @@ and say so. No other figure does. The runs are listed in the table below.
        set to one corner or crossing (19:35)
      - extracted
      - figures only, SIGNOFF OPEN with the shutdown row pending at the ff crossings
-   * - F
-     - ``signoff run signoff/lantern_sense.toml`` (21:54), the circuit of run A
-       with the model of design note 45 and the own gain_margin row
-     - extracted, model
-     - SIGNOFF OPEN, shutdown pending, 4 of 4 planted faults caught
 
 2 Pins
 ======
@@ -196,8 +195,8 @@ passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). Input edges are
 ============================
 
 Every row of the specification is listed below with its limit and its
-figure at each corner, from run A on the extracted view, followed by the
-project's own rows. A blank corner is one at which the specification does
+figure at each corner, from run A on the extracted view except where the
+last column names run C, followed by the project's own rows. A blank corner is one at which the specification does
 not set the row. Two rows are stretch rows, which are printed and gate
 nothing.
 
@@ -279,10 +278,22 @@ nothing.
      - extracted
    * - model_settling, model against transistors, settling time
      - at most 15 %
-     - 5.8 %
-     - 9.5 %
-     - 14.5 %
-     - model against extracted
+     - 1.97 %
+     - 2.23 %
+     - 4.62 %
+     - model against extracted, run C
+   * - model_start_settling (own), model against transistors, every edge of the start runs
+     - at most 15 %
+     - 1.97 %
+     - 4.68 %
+     - 4.80 %
+     - model against extracted, run C
+   * - model_start_level (own), model against transistors, OUT at the operating point and every level's end of the start runs
+     - at most 1 mV
+     - 0.019 mV
+     - 0.013 mV
+     - 0.42 mV
+     - model against extracted, run C
    * - supply_rejection_100k (own), VDD to OUT at 100 kHz
      - at least 50 dB
      - 59.9 dB
@@ -561,7 +572,7 @@ The RMS noise is below 2 % of the 20 mV error limit.
 8 Supply-noise records
 ======================
 
-Run C (21:45) adds band-limited white noise of 10 mV RMS from 1 kHz to
+Run C adds band-limited white noise of 10 mV RMS from 1 kHz to
 10 MHz to VDD (numpy default_rng(1), 100,000 samples at 20 ns, 2 ms, a seeded
 PWL source) and runs the fitted model of each corner with the extracted
 network for the whole 2 ms at SENSE_P = 0.5 and 1.1 V. The error is referred
@@ -792,10 +803,13 @@ cross, timer, transition, idtmod and absdelay but runs them wrong. ``make
 model`` compiles it into build/model with OpenVAF, and ``[spice] osdi``
 loads it. The input is a tanh transconductor limited at the slew rate times
 the first pole's capacitance, with the input offset and a supply term
-``kin`` added to its input. A rising-edge recovery state takes part of that
-current after the input stage has been overdriven upward,
-taur dx/dt + x = max(a0 vd - i1, 0)/(sr_rise c1), with kr sr_rise c1 x taken
-from i1, as the left cascode of ls_gain recovers from its cut-off. The
+``kin`` added to its input. A rising-edge recovery state follows the
+overdrive past the slew limit, taur dx/dt + x = max(u - tanh u, 0) with
+u = a0 vd/imax the drive in units of that limit, and kr x is taken from the
+drive inside the limit, i1 = imax tanh(u - kr x), as the left cascode of
+ls_gain recovers from its cut-off. kr lies between 0 and 1, so at DC the
+drive u - kr (u - tanh u) rises with u, no overdrive turns the stage's
+current against the input, and the model has one operating point. The
 current drives an integrating node whose
 conductance is the inverse of a soft limit toward each rail, so the DC
 transfer bends into the output limits while the gain-bandwidth holds. A
@@ -819,12 +833,19 @@ knees), the step of the settle bench (slew rates, and kr and taur from the
 rising edges between 75 and 99 % of the step, never from their settling
 time), and the VDD-to-OUT sweep at SENSE_P = 0.8 V from 1 kHz to 10 MHz
 (kin, kout and the supply path's zero and pole). It then runs the model
-with the extracted network on the same sweeps and the same step. The model
+with the extracted network on the same sweeps and the same step, and runs
+the transistors and the model on the three start runs of
+``benches/model_start.sp`` (rows model_start_settling and
+model_start_level). Each start run begins from ngspice's own operating
+point, with no nodeset, at SENSE_P = 0.5 V, at 1.1 V, or at 0 V before a
+10 ns rise to 1.1 V as the sensed rail comes up, and walks 0.5 V steps
+across the range; the rows compare the settling time of every edge and
+OUT at the operating point and at the end of every level. The model
 runs take a copy of the sign-off netlist without the extracted
 ls_amplifier, because ngspice keeps the first definition of a subcircuit
 and ignores the model's (design note 36). The bench fails when either
 open-loop fit is more than 0.5 dB RMS off its band or the supply coupling
-more than 3 dB off the transistors. The fitted parameters of run F are
+more than 3 dB off the transistors. The fitted parameters of run C are
 given below.
 
 .. list-table::
@@ -872,9 +893,9 @@ given below.
      - 2.07, 1.63 V/us
      - 3.44, 3.06 V/us
    * - kr, taur, rising recovery
-     - 0.646, 38.4 ns
-     - 0.735, 68.6 ns
-     - 0.263, 39.3 ns
+     - 0.902, 33.9 ns
+     - 0.9997, 65.9 ns
+     - 0.381, 32.0 ns
    * - vos
      - -34.4 uV
      - -28.0 uV
@@ -919,13 +940,21 @@ below.
      - 0.498 us
      - 0.234 us
    * - Worst settling time, model
-     - 0.361 us
-     - 0.507 us
-     - 0.239 us
+     - 0.358 us
+     - 0.510 us
+     - 0.237 us
    * - settle_error_pct, worst of five edges
-     - 2.08 %
-     - 1.90 %
-     - 4.75 %
+     - 1.97 %
+     - 2.23 %
+     - 4.62 %
+   * - start_settle_error_pct, worst of fifteen edges of the start runs
+     - 1.97 %
+     - 4.68 %
+     - 4.80 %
+   * - start_level_error_mv, worst OUT difference of the start runs
+     - 0.019 mV
+     - 0.013 mV
+     - 0.42 mV
    * - Largest supply-coupling difference, 1 kHz to 10 MHz, SENSE_P = 0.5, 0.8 and 1.1 V
      - 0.85 dB
      - 1.84 dB

@@ -945,3 +945,48 @@ run of three samples on the sign-off's bench still missed one sample at
 118 uV. Its last level was still falling at the read, 4.5 us after a 0.5 V
 step at OUT_I, and settles near 90 to 95 uV, so the bench's levels were
 lengthened to 16 us.
+
+
+52 The model latched with OUT at VSS past a large overdrive
+===========================================================
+
+Started from ngspice's own operating point with SENSE_P at 1.1 V, the model
+of note 45 rested with OUT at VSS at typical and slow_cold, where the
+transistors sit at 0.65 V; at slow_cold it stayed there after SENSE_P rose
+from 0 to 1.1 V in 10 ns. The model bench's own step overdrives the input
+by about 0.17 V at most, and its operating points landed on the right
+state, so model_settling passed. The bench now runs three start runs on
+the transistors and the model (benches/model_start.sp): from SENSE_P at
+0.5 V, at 1.1 V, and at 0 V before the rail's rise, each followed by 0.5 V
+steps across the range. With the model of note 45 the new rows read 137.6,
+100 and 18.4 % (model_start_settling) and 650.5, 650.9 and 0.42 mV
+(model_start_level) at typical, slow_cold and fast_hot (signoff sim of the
+model bench at each corner, 2026-12-26 09:35, model against the extracted
+assembly).
+
+Cause: the recovery state took kr sr_rise c1 V(n7) from the input stage's
+current with no bound. At DC V(n7) is u - tanh u, with u = a0 vd over the
+slew limit, so it grows with the overdrive while the current it was taken
+from stays at the limit. Past (1 + kr) tanh u = kr u, about 0.25, 0.23 and
+0.47 V of overdrive with kr of 0.646, 0.735 and 0.263, the stage's current
+turned against vd, the loop's feedback turned positive, and OUT had a
+second stable state at its lower limit. With OUT at VSS the input sees
+(SENSE_P + 2 VREF)/3, 0.43 V at SENSE_P = 1.1 V.
+
+Fix: kr V(n7) is taken from the drive inside the slew limit,
+i1 = imax tanh(u - kr V(n7)), and kr is fitted between 0 and 1 (a logistic
+in place of the logarithm in the recovery fit). At DC the drive is
+u - kr (u - tanh u), which rises with u for kr below 1, so no overdrive
+reverses the current and the model has one operating point; the stage's
+current stays within imax in both directions. The first form
+tried was kept. The refit (make supply-noise, whose model bench ran at
+each corner at 09:38) gives kr of 0.902, 0.9997 and 0.381 and taur of 33.9,
+65.9 and 32.0 ns; model_settling reads 1.97, 2.23 and 4.62 %, the start
+runs 1.97, 4.68 and 4.80 % and 0.019, 0.013 and 0.42 mV, and the
+supply-noise records are unchanged to the digits that the datasheet
+gives. At slow_cold kr lies against its bound, with a recovery residual of
+0.079 against 0.080 before. The 0.42 mV at fast_hot is the operating point
+at SENSE_P = 0 V, where the transistors sit 0.5 mV above the ideal output
+and the model does not, as before the fix. tests/test_model_va.py sweeps
+the compiled model's input 0.6 V either way open loop, with kr of 0.6 and
+0.999, and fails on the form of note 45.

@@ -467,3 +467,23 @@ so and stands in signoff/pending.
      - One gap generator drives both.
      - lc_driver drives CH2 and CH2L from the same lines (group 2);
        ripple row: 0.54, 0.58 and 1.26 mV against 2 mV (same run); the 40 mismatch samples read 1.3 to 8.9 mV in their read windows, spikes included, so the ripple row's limit holds only without mismatch.
+
+6 Cases found in the model's runs
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Past about 0.23 V of overdrive the model latched with OUT at VSS.
+     - serious
+     - Recovery taken from the drive inside the slew limit, kr below 1
+       (design note 52).
+     - model_start rows at every corner; tests/test_model_va.py.
+

@@ -37,6 +37,15 @@ OP_OUTPUTS     = {"op_out_o_v": 0.5, "op_out_l_v": 0.35, "op_out_m_v": 0.5, "op_
 OP_STEP_OUTPUT = 0.35
 OP_TOLERANCE_V = 5e-3
 
+# runs of benches/model_start.sp: SENSE_P's six levels, V, from ngspice's own
+# operating point at the first; the transistors must start at VREF + SENSE_P / 2
+START_RUNS = {
+    "low":  (0.5, 1.0, 0.5, 0.6, 1.1, 0.6),
+    "high": (1.1, 0.6, 1.1, 1.0, 0.5, 1.0),
+    "rail": (0.0, 1.1, 0.6, 1.1, 1.0, 0.5),
+}
+VREF_V = 0.1
+
 # DC loads on OUT of the open-loop copy, A
 # They span the output current of a slewing 0.25 V step into the load
 # capacitance, in both directions.
@@ -63,10 +72,10 @@ def settle_step(text):
     return marks.group(1), transient[0]
 
 
-def deck(template, header, includes, amplifier, step=None):
+def deck(template, header, includes, amplifier, step=None, levels=None):
     """A deck from a bench template: the corner's header, the netlists and
     the amplifier's lines, if any; for the step deck, the settle bench's
-    step."""
+    step; for the start deck, its levels."""
     text = template.replace(".include ../", f".include {ROOT}/")
     title, rest = text.split("\n", 1)
     if "* amplifier\n" not in rest:
@@ -77,6 +86,11 @@ def deck(template, header, includes, amplifier, step=None):
         if "* step\n" not in rest or "* transient\n" not in rest:
             raise BenchError("benches/model_step.sp has no step or transient line")
         rest = rest.replace("* step\n", lines, 1).replace("* transient\n", transient + "\n", 1)
+    if levels is not None:
+        if "* levels\n" not in rest:
+            raise BenchError("benches/model_start.sp has no levels line")
+        values = " ".join(f"level{k}={value:g}" for k, value in enumerate(levels))
+        rest = rest.replace("* levels\n", f".param {values}\n", 1)
     head = "".join(f".include {path}\n" for path in [header, *includes])
     return f"{title}\n{head}{rest}"
 
@@ -213,7 +227,7 @@ class Corner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header = folder, header
         self.templates = {name: (BENCHES / f"model_{name}.sp").read_text()
-                          for name in ("ac", "dc", "step")}
+                          for name in ("ac", "dc", "step", "start")}
         self.templates["ac"] = load_probe(self.templates["ac"])
         self.step = settle_step((BENCHES / "settle.sp").read_text())
         text = netlist.read_text()
@@ -224,15 +238,16 @@ class Corner:
         self.transistor_lines = ("" if AMPLIFIER in defined(text)
                                  else f".include {ROOT}/ip/{AMPLIFIER}.spice\n")
 
-    def run(self, bench, view, card=None, load=0.0):
+    def run(self, bench, view, card=None, load=0.0, levels=None):
         """One run of a bench on the transistors, or on the model's card; the
-        AC bench with a DC load of load amperes on OUT of its copy o."""
+        AC bench with a DC load of load amperes on OUT of its copy o, the
+        start bench with its levels."""
         step = self.step if bench == "step" else None
         template = self.templates[bench].replace(LOAD_MARK, f"{load:.9g}")
         if card is None:
-            text = deck(template, self.header, self.netlists, self.transistor_lines, step)
+            text = deck(template, self.header, self.netlists, self.transistor_lines, step, levels)
         else:
-            text = deck(template, self.header, self.model_netlists, card, step)
+            text = deck(template, self.header, self.model_netlists, card, step, levels)
         return simulate(self.folder, f"{bench}_{view}", text, f"model_{bench}.txt")
 
 
@@ -312,6 +327,42 @@ def recovery_fit(corner, parameters, step):
         return fitting.recovery_residual(grids, trial["time"], trial["out"])
 
     return fitting.recovery(residual)
+
+
+def start_comparison(corner, card):
+    """Figures of the start runs: each of START_RUNS on the transistors and
+    on the model, compared at the operating point, at the end of every level
+    and in the settling time of every edge."""
+    figures, level_errors, settle_errors = [], [], []
+    for name, levels in START_RUNS.items():
+        runs = {}
+        for view, lines in (("transistors", None), ("model", card)):
+            log, data = corner.run("start", f"{name}_{view}", lines, levels=levels)
+            runs[view] = printed(log, ["op_out_v"])["op_out_v"], data
+        (op_t, ref), (op_m, mod) = runs["transistors"], runs["model"]
+        ideal = VREF_V + levels[0] / 2
+        if abs(op_t - ideal) > OP_TOLERANCE_V:
+            raise BenchError(f"transistors, start {name}: op_out_v is {op_t:.4f} V, not "
+                             f"{ideal:g} V (operating point failed or amplifier mis-biased)")
+        band = constant(ref["band"], "band")
+        reference = fitting.edge_times(ref["time"], ref["out"], ref["stim"], band)
+        model = fitting.followed_times(mod["time"], mod["out"], mod["stim"], band)
+        worst, _ = fitting.settle_error(reference, model)
+        ends = [abs(np.interp(when, mod["time"], mod["out"]) - out)
+                for when, out in fitting.level_ends(ref["time"], ref["out"], ref["stim"])]
+        level = max(abs(op_m - op_t), *ends)
+        figures += [(f"start_{name}_transistor_op_v", op_t), (f"start_{name}_model_op_v", op_m)]
+        for (edge, t_ref), (_, t_model) in zip(reference, model):
+            edge = edge[len("settle_"):-len("_us")]
+            figures += [(f"start_{name}_transistor_{edge}_us", t_ref * 1e6),
+                        (f"start_{name}_model_{edge}_us", t_model * 1e6)]
+        figures += [(f"start_{name}_level_error_mv", level * 1e3),
+                    (f"start_{name}_settle_error_pct", worst)]
+        level_errors.append(level)
+        settle_errors.append(worst)
+    figures += [("start_level_error_mv", max(level_errors) * 1e3),
+                ("start_settle_error_pct", max(settle_errors))]
+    return figures
 
 
 def main():
@@ -406,6 +457,7 @@ def main():
         figures.append((name.replace("settle_", "model_"), t_model * 1e6))
     figures += [(f"error_{name[len('settle_'):-len('_us')]}_pct", value) for name, value in errors]
     figures.append(("settle_error_pct", worst))
+    figures += start_comparison(corner, card)
     print("\n".join(format_figures(figures)))
     if psr_error > SUPPLY_BOUND_DB:
         raise BenchError(f"the model's supply coupling is {psr_error:.2f} dB off the transistors' "

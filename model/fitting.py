@@ -6,7 +6,8 @@ import math
 
 import numpy as np
 
-from measure.settle import segments, settle
+from measure.settle import segments, settle, settling_time
+from measure.wrdata import DataError
 
 
 class FitError(ValueError):
@@ -47,6 +48,17 @@ def _finite(name, values):
     if not np.all(np.isfinite(values)):
         raise FitError(f"{name} holds NaN or inf")
     return values
+
+
+def _stepped(time, out, stim):
+    """time and out as finite arrays, and the (first, last, step) of every
+    edge of stim, from measure.settle.segments."""
+    time = _finite("time", np.asarray(time, dtype=float))
+    out = _finite("out", np.asarray(out, dtype=float))
+    try:
+        return time, out, segments(stim)
+    except ValueError as error:
+        raise FitError(str(error)) from None
 
 
 def _log_crossing(frequency, values, level):
@@ -288,14 +300,9 @@ def input_capacitance(frequency, i_p, i_n, v_p, v_n, at_hz):
 def slew_rates(time, out, stim, window=SLEW_WINDOW_S):
     """Return (rise, fall) in V/s: the steepest output slope over window,
     averaged over the rising and over the falling slewing edges."""
-    time = _finite("time", np.asarray(time, dtype=float))
-    out = _finite("out", np.asarray(out, dtype=float))
+    time, out, edges = _stepped(time, out, stim)
     if np.any(np.diff(time) <= 0):
         raise FitError("time does not rise")
-    try:
-        edges = segments(stim)
-    except ValueError as error:
-        raise FitError(str(error)) from None
     largest = max(abs(step[0]) for _, _, step in edges)
     rising, falling = [], []
     for first, last, step in edges:
@@ -323,12 +330,7 @@ def recovery_grids(time, out, stim, window=RECOVERY_WINDOW):
     transistors: times from where the output has covered window[0] of its
     step to where it has covered window[1], the edge's last time, and
     ln(|OUT at that time - OUT| + RECOVERY_FLOOR) on the grid."""
-    time = _finite("time", np.asarray(time, dtype=float))
-    out = _finite("out", np.asarray(out, dtype=float))
-    try:
-        edges = segments(stim)
-    except ValueError as error:
-        raise FitError(str(error)) from None
+    time, out, edges = _stepped(time, out, stim)
     largest = max(abs(step[0]) for _, _, step in edges)
     grids = []
     for first, last, step in edges:
@@ -361,12 +363,14 @@ def recovery_residual(grids, time, out):
 
 
 def recovery(residual, start=(0.3, 50e-9), iterations=15):
-    """Return (kr, taur, rms) that bring residual(kr, taur) closest to zero;
-    each call of residual is one model run."""
+    """Return (kr, taur, rms) that bring residual(kr, taur) closest to zero,
+    kr between 0 and 1 and taur positive; each call of residual is one model
+    run."""
     def scaled(p):
-        return residual(math.exp(p[0]), math.exp(p[1]))
-    p, r = _least_squares(scaled, np.log(start), iterations)
-    return math.exp(p[0]), math.exp(p[1]), float(math.sqrt(np.mean(r ** 2)))
+        return residual(1 / (1 + math.exp(-p[0])), math.exp(p[1]))
+    kr, taur = start
+    p, r = _least_squares(scaled, np.array([math.log(kr / (1 - kr)), math.log(taur)]), iterations)
+    return 1 / (1 + math.exp(-p[0])), math.exp(p[1]), float(math.sqrt(np.mean(r ** 2)))
 
 
 # ----------------------------------------------------------------------------
@@ -540,6 +544,31 @@ def edge_times(time, out, stim, band):
         raise FitError("edge " + "; ".join(notes))
     return [(name, value * 1e-6) for name, value in figures
             if name.startswith("settle_") and name != "settle_us"]
+
+
+def followed_times(time, out, stim, band):
+    """[(name, seconds)] of every edge, named as by edge_times(), for a
+    response that may not follow its steps: an edge that OUT does not leave
+    the band on counts as settled at once (0 s), and one that has not settled
+    by the end of its segment counts the segment's length."""
+    time, out, edges = _stepped(time, out, stim)
+    found = []
+    for number, (first, last, step) in enumerate(edges, start=1):
+        window = slice(first, last + 1)
+        direction = "rise" if step[0] > 0 else "fall"
+        try:
+            seconds, _ = settling_time(time[window], out[window], band)
+        except DataError:
+            seconds = 0.0
+        found.append((f"settle_{number}_{direction}_us", seconds))
+    return found
+
+
+def level_ends(time, out, stim):
+    """[(seconds, OUT)] at the last flat sample before every edge after the
+    first, and at the end of the data: where each level of the stimulus ends."""
+    time, out, edges = _stepped(time, out, stim)
+    return [(float(time[last]), float(out[last])) for _, last, _ in edges]
 
 
 def settle_error(transistors, model):

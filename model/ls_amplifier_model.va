@@ -21,7 +21,7 @@ module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
     parameter real iq      = 0;                        // output current of the fit, A
     parameter real sr_rise = 1e6     from (0:inf);     // rising slew rate, V/s
     parameter real sr_fall = 1e6     from (0:inf);     // falling slew rate, V/s
-    parameter real kr      = 0       from [0:inf);     // rising recovery strength
+    parameter real kr      = 0       from [0:1);       // rising recovery strength
     parameter real taur    = 1e-7    from (0:inf);     // rising recovery time, s
     parameter real vos     = 0;                        // input offset, V
     parameter real vo0     = 0.5;                      // output above VSS at zero input, V
@@ -46,7 +46,7 @@ module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
     // bound on the exponents of the pair's load terms, e^3 either way
     localparam real xmax = 3;
 
-    real dvs, vd, iout, xq, xw, c1, imax, i1, yhi, ylo, zhi, zlo, thi, tlo;
+    real dvs, vd, u, iout, xq, xw, c1, imax, i1, yhi, ylo, zhi, zlo, thi, tlo;
 
     analog begin
         dvs = V(VDD, VSS) - vsup;
@@ -55,14 +55,17 @@ module ls_amplifier_model(VDD, VSS, INP, INN, OUT);
         vd   = V(INP, INN) + vos + kin * dvs;
         c1   = 1 / (2 * `M_PI * fp1);
         imax = (vd >= 0 ? sr_rise : sr_fall) * c1;
-        i1   = imax * tanh(a0 * vd / imax);
+        u    = a0 * vd / imax;
 
         // rising recovery
         // Overdrive on a rising edge cuts off a fold cascode, and the fold
         // node takes the current back while it recovers. V(n7) holds the
-        // overdrive past the rising slew limit, in units of that limit.
-        I(n7) <+ taur * ddt(V(n7)) + V(n7) - max(a0 * vd - i1, 0) / (sr_rise * c1);
-        i1 = i1 - kr * sr_rise * c1 * V(n7);
+        // overdrive past the rising slew limit, in units of that limit, and
+        // kr V(n7) is taken from the stage's drive u inside its slew limit.
+        // At DC, u - kr (u - tanh u) rises with u for kr below 1, so the
+        // stage's current keeps the sign of vd at any overdrive.
+        I(n7) <+ taur * ddt(V(n7)) + V(n7) - max(u - tanh(u), 0);
+        i1 = imax * tanh(u - kr * V(n7));
 
         // integrator with soft output limits
         // The node's conductance is the inverse of the soft limit

@@ -467,9 +467,58 @@ def test_edge_times_of_a_synthetic_step():
     assert abs(edges[0][1] - expected) < 0.05 * expected
 
 
+def test_followed_times_agree_with_edge_times_on_a_followed_step():
+    time, out, stim = slewing_step(1.0e6, 1.0e6)
+    assert fitting.followed_times(time, out, stim, 1e-3) == fitting.edge_times(time, out, stim, 1e-3)
+
+
+def test_followed_times_count_a_stuck_output_as_settled_at_once():
+    time, _, stim = slewing_step(1.0e6, 1.0e6)
+    stuck = np.zeros_like(time)
+    edges = fitting.followed_times(time, stuck, stim, 1e-3)
+    assert edges == [("settle_1_rise_us", 0.0), ("settle_2_fall_us", 0.0), ("settle_3_rise_us", 0.0)]
+    with pytest.raises(FitError):
+        fitting.edge_times(time, stuck, stim, 1e-3)
+    reference = fitting.edge_times(*slewing_step(1.0e6, 1.0e6), 1e-3)
+    assert math.isclose(fitting.settle_error(reference, edges)[0], 100.0)
+
+
+def test_followed_times_count_an_unsettled_edge_as_its_segment():
+    time, out, stim = slewing_step(1.0e6, 1.0e6)
+    late = out.copy()
+    late[(time > 3.4e-6) & (time < 3.5e-6)] += 0.01
+    edges = dict(fitting.followed_times(time, late, stim, 1e-3))
+    assert math.isclose(edges["settle_1_rise_us"], 3.5e-6 - 0.5e-6, rel_tol=0.01)
+
+
+def test_level_ends_read_out_where_each_level_ends():
+    time, out, stim = slewing_step(1.0e6, 1.0e6)
+    ends = fitting.level_ends(time, out, stim)
+    assert [round(when * 1e9) for when, _ in ends] == [3499, 6499, 8999]
+    assert [round(level, 4) for _, level in ends] == [0.6, 0.35, 0.4]
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+
+def test_start_deck_takes_the_levels_of_each_run(tmp_path):
+    template = (fit.BENCHES / "model_start.sp").read_text()
+    for name, levels in fit.START_RUNS.items():
+        text = fit.deck(template, tmp_path / "header.spice", [], "", levels=levels)
+        values = dict(re.findall(r"level(\d)=(\S+)", text))
+        assert [float(values[str(k)]) for k in range(6)] == list(levels)
+        assert "* levels\n" not in text and text.count("level5") == 2
+    with pytest.raises(fit.BenchError, match="levels"):
+        fit.deck(template.replace("* levels\n", ""), tmp_path / "header.spice", [], "",
+                 levels=fit.START_RUNS["low"])
+
+
+def test_start_runs_hold_the_range_and_start_at_its_ends():
+    assert [levels[0] for levels in fit.START_RUNS.values()] == [0.5, 1.1, 0.0]
+    for levels in fit.START_RUNS.values():
+        assert len(levels) == 6 and all(0.5 <= level <= 1.1 for level in levels[1:])
+
 
 SETTLE = textwrap.dedent("""\
     * settle

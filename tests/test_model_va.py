@@ -30,12 +30,15 @@ PARAMETERS = {
     "kin": -4e-5, "kout": 0.03, "fzs": 2.3e6, "fps": 10.6e6, "rout": 10.0, "ccm": 0.1e-12, "cdif": 0.15e-12,
 }
 INPUT_DC = 0.3
+OVERDRIVE_V = 0.6                  # past the 0.43 V that the difference configuration can apply
+STRONG_KR = 0.999                  # recovery strength near its bound of 1
 LOAD_A   = 50e-6                   # DC load drawn from OUT of the loaded copy
 XMAX     = 3                       # bound on the pair's load exponents
 
 
 @pytest.fixture(scope="module")
-def responses(tmp_path_factory):
+def compiled(tmp_path_factory):
+    """The folder of the compiled model and the model's path."""
     for tool in ("openvaf", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
@@ -43,7 +46,20 @@ def responses(tmp_path_factory):
     osdi = folder / "ls_amplifier_model.osdi"
     run = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
     assert run.returncode == 0 and osdi.is_file(), run.stdout + run.stderr
+    return folder, osdi
 
+
+def simulate(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and "error" not in log.lower(), log
+    return read(folder / f"{name}.txt")
+
+
+@pytest.fixture(scope="module")
+def responses(compiled):
+    folder, osdi = compiled
     values = " ".join(f"{name}={value:.9g}" for name, value in PARAMETERS.items())
     deck = f"""\
 * compiled model, small-signal responses
@@ -89,13 +105,43 @@ wrdata {folder / 'responses.txt'} gain loaded supply ipp inp ipn inn
 .endc
 .end
 """
-    (folder / "responses.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "responses.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and "error" not in log.lower(), log
     names = ("gain", "loaded", "supply", "ipp", "inp", "ipn", "inn")
-    frequency, *arrays = columns(read(folder / "responses.txt"), "frequency", complex_names=names)
+    frequency, *arrays = columns(simulate(folder, "responses", deck), "frequency",
+                                 complex_names=names)
     return frequency, dict(zip(names, arrays))
+
+
+@pytest.fixture(scope="module")
+def overdrive(compiled):
+    """OUT against INP - INN open loop, from -OVERDRIVE_V to OVERDRIVE_V,
+    with the recovery strength of PARAMETERS and with one close to its
+    bound of 1."""
+    folder, osdi = compiled
+    cards = []
+    for name, kr in (("usual", PARAMETERS["kr"]), ("strong", STRONG_KR)):
+        values = " ".join(f"{key}={value:.9g}" for key, value in dict(PARAMETERS, kr=kr).items())
+        cards.append(f".model {name} ls_amplifier_model {values}\n"
+                     f"N{name} vdd 0 inp inn out_{name} {name}\n")
+    deck = f"""\
+* compiled model, open-loop DC transfer over a large overdrive
+{"".join(cards)}Vdd vdd 0 dc {PARAMETERS['vsup']}
+Vn  inn 0 dc {INPUT_DC}
+Vp  inp 0 dc {INPUT_DC}
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+dc Vp {INPUT_DC - OVERDRIVE_V} {INPUT_DC + OVERDRIVE_V} 2m
+let vd = v(inp) - v(inn)
+let usual = v(out_usual)
+let strong = v(out_strong)
+set wr_singlescale
+set wr_vecnames
+wrdata {folder / 'overdrive.txt'} vd usual strong
+.endc
+.end
+"""
+    return columns(simulate(folder, "overdrive", deck), "vd", "usual", "strong")
 
 
 def relative_error(value, expected):
@@ -146,3 +192,16 @@ def test_the_pair_follows_the_output_current(responses):
     assert relative_error(data["loaded"], open_loop(frequency, f0, q0)) < TOLERANCE
     # the unloaded pair is more than 10 % away near the resonance
     assert relative_error(data["loaded"], open_loop(frequency)) > 0.1
+
+
+def test_overdrive_never_reverses_the_output(overdrive):
+    # The rising recovery takes its share from the stage's drive inside the
+    # slew limit, so at DC OUT rises with the input at any overdrive and
+    # rests on its upper limit, not its lower one, far past the slew limit.
+    vd, *outputs = overdrive
+    top = PARAMETERS["vsup"] - PARAMETERS["dhi"]
+    bottom = PARAMETERS["dlo"]
+    for out in outputs:
+        assert np.all(np.diff(out) >= -1e-9)
+        assert abs(out[-1] - top) < 1e-3 and abs(out[0] - bottom) < 1e-3
+        assert np.all(np.abs(out[vd > 0.1] - top) < 1e-3)

@@ -78,7 +78,7 @@ The enable bench starts from the off state, whose operating point ngspice reache
 
 ## 3 Results
 
-The table gives every row of the specification and the project's own rows. Each figure comes from `signoff run signoff/lantern_sense.toml` of 2026-12-25 (19:29) on the extracted assembly, except model_settling and gain_margin, which come from the run of 21:54 on the same circuit after the model change of design note 45 and with the gain_margin row added (every other figure of that run agrees with the earlier one to the digits given here): the flat extracted ls_amplifier, its four blocks and the wiring between them, and the extracted ls_network, both from their built GDS (parasitics = "c"), under the hand-written lantern_sense level. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). No figure below comes from the schematic; model_settling compares the model with the extracted assembly.
+The table gives every row of the specification and the project's own rows. Each figure comes from `signoff run signoff/lantern_sense.toml` of 2026-12-25 (19:29) on the extracted assembly, except gain_margin, which comes from the run of 21:54 on the same circuit with the gain_margin row added (every other figure of that run agrees with the earlier one to the digits given here), and the three model rows, which come from the model bench at every corner (`signoff sim signoff/lantern_sense.toml model`, run by `make supply-noise` on 2026-12-26 at 09:38) with the model of design note 52: the flat extracted ls_amplifier, its four blocks and the wiring between them, and the extracted ls_network, both from their built GDS (parasitics = "c"), under the hand-written lantern_sense level. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). No figure below comes from the schematic; the model rows compare the model with the extracted assembly.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The table gives every row of the specification and the project's own rows. Each 
 | ground_rejection at 100 kHz (stretch) | at least 40 dB | 69.3 dB | 70.2 dB | 68.3 dB | met, extracted assembly |
 | startup, bias error after a 10 us ramp | at most 1 % | 2.9e-5 % | 5.6e-6 % | 8.7e-6 % | met, extracted assembly |
 | quiescent_current | at most 240 uA | 131 uA | | | met, extracted assembly |
-| model_settling, model against transistors | at most 15 % | 2.1 % | 1.9 % | 4.75 % | met, model against extracted assembly (run of 21:54) |
+| model_settling, model against transistors | at most 15 % | 1.97 % | 2.23 % | 4.62 % | met, model against extracted assembly (model bench of 09:38) |
 | supply_rejection_100k (own) | at least 50 dB | 59.9 dB | 57.5 dB | 60.7 dB | met, extracted assembly |
 | supply_rejection_1m (own) | at least 30 dB | 40.2 dB | 38.1 dB | 41.4 dB | met, extracted assembly |
 | supply_step (own), 60 mV in 10 ns at SENSE_P = 1.1 V, worse edge | at most 10 mV | 6.5 mV | 7.2 mV | 5.8 mV | met, extracted assembly |
@@ -103,8 +103,10 @@ The table gives every row of the specification and the project's own rows. Each 
 | enable_after_pulse (own), EN low for 100 ns and for 1 us, SENSE_P = 1.1 V, worse | at most 10 us | 1.17 us | 1.08 us | 1.03 us | met, extracted assembly |
 | enable_during_ramp (own), EN rising halfway up a 10 us supply ramp, SENSE_P = 1.1 V | at most 10 us | 2.56 us | 3.35 us | 1.49 us | met, extracted assembly |
 | shutdown (own), VDD current with EN at 0.3 VDD, 20 us after EN falls | at most 1 uA | 0.062 uA | 0.013 uA | 1.28 uA | **missed at fast_hot**, extracted assembly, pending |
+| model_start_settling (own), model against transistors, every edge of the start runs | at most 15 % | 1.97 % | 4.68 % | 4.80 % | met, model against extracted assembly (model bench of 09:38) |
+| model_start_level (own), model against transistors, OUT at the operating point and at every level's end of the start runs | at most 1 mV | 0.019 mV | 0.013 mV | 0.42 mV | met, model against extracted assembly (model bench of 09:38) |
 
-The verdict of both runs is SIGNOFF OPEN: every row is met except shutdown at fast_hot, which stands in `signoff/pending` with its best figure after three recorded attempts (design note 28), and the four planted circuit faults are caught in the same run. The own rows come from the plan's sections on supply rejection above the crossover and on the power-down mode, and from the loop gain's resonance near 30 MHz (gain_margin, design note 38), and are not locked. The model settled 5.8, 9.5 and 14.5 % away from the transistors before the terms of design note 45. The supply step bench prints OUT's time back within 1 mV beside its excursion (0.051, 0.088 and 0.046 us).
+The verdict of both runs is SIGNOFF OPEN: every row is met except shutdown at fast_hot, which stands in `signoff/pending` with its best figure after three recorded attempts (design note 28), and the four planted circuit faults are caught in the same run. The own rows come from the plan's sections on supply rejection above the crossover and on the power-down mode, from the loop gain's resonance near 30 MHz (gain_margin, design note 38), and from the model's runs away from the settle bench's steps (model_start_settling and model_start_level: from ngspice's own operating point at SENSE_P = 0.5 V, at 1.1 V, and at 0 V before the sensed rail rises to 1.1 V, then 0.5 V steps across the range, design note 52), and are not locked. The model settled 5.8, 9.5 and 14.5 % away from the transistors before the terms of design note 45. The supply step bench prints OUT's time back within 1 mV beside its excursion (0.051, 0.088 and 0.046 us).
 
 The wiring of the assembly moved few figures against the earlier run on the five leaf blocks under ideal wiring (17:50). The phase margin lost about 0.5 deg and the feedback pole at INN 2.5 %, for the capacitance of the INP and INN runs (design note 34). The enable times grew by up to 0.16 us and the start-up figure now compares the reference current and the IP's quiescent current, since the flat assembly has one supply (design note 37).
 
@@ -138,7 +140,7 @@ The macro's own configuration (`signoff run signoff/lantern_sense_top.toml`, 202
 
 | Configuration | Kind | What it judges | Last line, 2026-12-25 |
 |---|---|---|---|
-| signoff/lantern_sense.toml | models | every row of the specification and the eight own rows on the extracted assembly (flat ls_amplifier with its wiring, and ls_network), the mismatch row, the model bench, four planted circuit faults; includes `signoff/lantern_sense.limits.toml`, an equal copy of the locked limits | SIGNOFF OPEN (shutdown pending) |
+| signoff/lantern_sense.toml | models | every row of the specification and the eleven own rows on the extracted assembly (flat ls_amplifier with its wiring, and ls_network), the mismatch row, the model bench, four planted circuit faults; includes `signoff/lantern_sense.limits.toml`, an equal copy of the locked limits | SIGNOFF OPEN (shutdown pending) |
 | signoff/lantern_sense_top.toml | analog | DRC, LVS and the LEF abstract of the macro, and its transfer error at SENSE_P = 0.8 V at most 20 mV on the whole top cell extracted flat (0.013 to 0.058 mV, benches/top_error.sp) | SIGNOFF PASS |
 | signoff/ls_amplifier.toml | analog | DRC, LVS, ls_amplifier's supply current 87 to 242 uA at a noise gain of 1.5 (90.8 to 215.7 uA, benches/amplifier_current.sp), the planted layout fault | SIGNOFF PASS |
 | signoff/ls_network.toml | analog | DRC, LVS, R2/R1 and R4/R3 ratio error at most 0.05 % (0.00016 %, benches/ratio.sp) | SIGNOFF PASS |
@@ -192,7 +194,7 @@ The project needs ngspice 45 with its d_cosim code model and Icarus's ivlng libr
     make setup transfer     # the transfer bench at typical, with its figures, no mismatch samples
     make setup test         # the tests of the measurement code and benches
 
-`make layout` builds the GDS of the drawn blocks and both assembly levels, and the macro's LEF abstract, and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make logic` compiles the current channel's clock logic for d_cosim and runs its Icarus bench and reset test, `make current BENCH=step CORNER=typical` runs one bench of the current channel, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 5 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run, started on 2026-12-25 at 23:53 and ended at 00:14, on a fresh clone of commit 8975ec9 with nothing beside it, an empty HOME and CI=true, took 1006 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout and built every level from source, 429 tests passed, the own rule measure passed on all seven GDS, the clock logic's Icarus bench and reset test reported no failure and no unknown output, lantern_current ended SIGNOFF OPEN (14 of 17 rows, transfer_mismatch, open_loop_gain and unchopped_offset pending, its planted fault caught, 575 s for its rows and 70 s for the fault), lantern_sense ended SIGNOFF OPEN (18 of 19 rows, the shutdown row pending, 4 of 4 planted faults caught), lantern_sense_top and ls_amplifier ended SIGNOFF PASS with DRC, LVS and, for the macro, the LEF check passing, the five blocks ended SIGNOFF PASS, and `signoff/pending` listed the two shutdown misses, the current channel's three misses and its five parts not built. With no shared folder beside the clone the lock check reads N/A. The current channel's values.csv equals that of its working-tree run of 23:33 with the mismatch share of 23:45 added. Two later commits take the unchopped bench's netlist reader from `measure/margins.py` (the bench read 2.5635 uV at typical before and after) and add the gain split to the current channel's aol bench (section 8). CI ran again on commit 6a81f96, which holds both, in a fresh clone with the shared folder beside it (started at 00:14): it exited 0 in 1068 s with the same verdicts, and the lock compared 2 of 2 items for lantern_sense and 1 of 1 for every other configuration.
+`make layout` builds the GDS of the drawn blocks and both assembly levels, and the macro's LEF abstract, and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make logic` compiles the current channel's clock logic for d_cosim and runs its Icarus bench and reset test, `make current BENCH=step CORNER=typical` runs one bench of the current channel, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 8 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run, started on 2026-12-25 at 23:53 and ended at 00:14, on a fresh clone of commit 8975ec9 with nothing beside it, an empty HOME and CI=true, took 1006 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout and built every level from source, 429 tests passed, the own rule measure passed on all seven GDS, the clock logic's Icarus bench and reset test reported no failure and no unknown output, lantern_current ended SIGNOFF OPEN (14 of 17 rows, transfer_mismatch, open_loop_gain and unchopped_offset pending, its planted fault caught, 575 s for its rows and 70 s for the fault), lantern_sense ended SIGNOFF OPEN (18 of 19 rows, the shutdown row pending, 4 of 4 planted faults caught), lantern_sense_top and ls_amplifier ended SIGNOFF PASS with DRC, LVS and, for the macro, the LEF check passing, the five blocks ended SIGNOFF PASS, and `signoff/pending` listed the two shutdown misses, the current channel's three misses and its five parts not built. With no shared folder beside the clone the lock check reads N/A. The current channel's values.csv equals that of its working-tree run of 23:33 with the mismatch share of 23:45 added. Two later commits take the unchopped bench's netlist reader from `measure/margins.py` (the bench read 2.5635 uV at typical before and after) and add the gain split to the current channel's aol bench (section 8). CI ran again on commit 6a81f96, which holds both, in a fresh clone with the shared folder beside it (started at 00:14): it exited 0 in 1068 s with the same verdicts, and the lock compared 2 of 2 items for lantern_sense and 1 of 1 for every other configuration.
 
 ## 7 Benches
 
@@ -210,7 +212,7 @@ Every bench of the IP is a plain ngspice deck under `benches/`. The sources reac
 | ground | rejection_db, at_hz | AC common to SENSE_P and SENSE_N, read at ground_freq (100 kHz in the row), SENSE_P = 0.5 and 1.1 V |
 | startup | error_pct | 10 us VDD ramp against an operating point at full supply; `measure.startup` compares the reference current and the IP's quiescent current at two ramp times, and checks the reference and the start-up device at six |
 | iq | iq_ua | supply current less the load and network currents, from a transient |
-| model | settle_error_pct, fitted parameters | `model/fit.py`: transistor runs of `benches/model_ac.sp`, `benches/model_dc.sp` and the settle bench's step (`benches/model_step.sp`), the fit, and the same runs on the fitted Verilog-A model with the extracted network; fails beyond 3 dB of supply-coupling error from 1 kHz to 10 MHz |
+| model | settle_error_pct, start_settle_error_pct, start_level_error_mv, fitted parameters | `model/fit.py`: transistor runs of `benches/model_ac.sp`, `benches/model_dc.sp` and the settle bench's step (`benches/model_step.sp`), the fit, and the same runs on the fitted Verilog-A model with the extracted network; then the three start runs of `benches/model_start.sp` on both, each from ngspice's own operating point (SENSE_P at 0.5 V, at 1.1 V, and at 0 V before a 10 ns rise to 1.1 V), with the settling time of every edge and OUT at the operating point and at every level's end compared; fails beyond 3 dB of supply-coupling error from 1 kHz to 10 MHz |
 | noise | noise_rms_uv, spot densities | `.noise` at SENSE_P = 0.5 and 1.1 V, referred to the sensed voltage by `measure.noise`, with the network's share; no row, run by `signoff sim` |
 | enable | enable_us | EN from 0.3 VDD (off, the operating point) to 0.7 VDD in `{edge}` at SENSE_P = sense; `measure.enable` times OUT from EN's edge until it stays within 1 mV of its end value, and gives the whole 14 us window when the end value lies more than 10 mV from VREF + SENSE_P / 2 |
 | mode | pulse_us, ramp_us | three copies at SENSE_P = sense: EN low for 100 ns and for 1 us, and EN rising to 0.7 of a 10 us supply ramp at its midpoint; `measure.mode` times each as the enable bench does, from EN's last rise |
