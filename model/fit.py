@@ -338,12 +338,10 @@ def start_comparison(corner, card):
         runs = {}
         for view, lines in (("transistors", None), ("model", card)):
             log, data = corner.run("start", f"{name}_{view}", lines, levels=levels)
+            if lines is None:
+                check_outputs(log, {"op_out_v": VREF_V + levels[0] / 2}, f"transistors, start {name}")
             runs[view] = printed(log, ["op_out_v"])["op_out_v"], data
         (op_t, ref), (op_m, mod) = runs["transistors"], runs["model"]
-        ideal = VREF_V + levels[0] / 2
-        if abs(op_t - ideal) > OP_TOLERANCE_V:
-            raise BenchError(f"transistors, start {name}: op_out_v is {op_t:.4f} V, not "
-                             f"{ideal:g} V (operating point failed or amplifier mis-biased)")
         band = constant(ref["band"], "band")
         reference = fitting.edge_times(ref["time"], ref["out"], ref["stim"], band)
         model = fitting.followed_times(mod["time"], mod["out"], mod["stim"], band)
