@@ -87,6 +87,13 @@ and say so. No other figure does. The runs are listed in the table below.
        set to one corner or crossing (19:35)
      - extracted
      - figures only, SIGNOFF OPEN with the shutdown row pending at the ff crossings
+   * - F
+     - ``signoff sim signoff/lantern_sense.toml mode`` (2026-12-26, 10:43 to
+       10:45) in copies of the tree whose mode bench takes EN from VDD to
+       VSS: the 100 ns pulse at every corner, and pulses of 0.2, 0.3, 0.4,
+       0.5 and 0.6 us at slow_cold, one copy each
+     - extracted
+     - figures only
 
 2 Pins
 ======
@@ -318,13 +325,13 @@ nothing.
      - 3.96 MHz
      - 7.07 MHz
      - extracted
-   * - enable (own), EN to 0.7 VDD until OUT stays within 1 mV, worse of SENSE_P = 0.5 and 1.1 V
+   * - enable (own), EN from 0.3 to 0.7 VDD until OUT stays within 1 mV, worse of SENSE_P = 0.5 and 1.1 V
      - at most 10 us
      - 1.32 us
      - 1.76 us
      - 1.11 us
      - extracted
-   * - enable_after_pulse (own), EN low for 100 ns and for 1 us, SENSE_P = 1.1 V, worse
+   * - enable_after_pulse (own), EN from 0.7 to 0.3 VDD for 100 ns and for 1 us, SENSE_P = 1.1 V, worse
      - at most 10 us
      - 1.17 us
      - 1.08 us
@@ -1048,15 +1055,17 @@ lies more than 10 mV from VREF + SENSE_P / 2.
      - typical
      - slow_cold
      - fast_hot
-   * - Enable time, EN to 0.7 VDD, SENSE_P = 0.5 and 1.1 V
+   * - Enable time, EN from 0.3 to 0.7 VDD, SENSE_P = 0.5 and 1.1 V
      - 1.18, 1.32 us
      - 1.54, 1.76 us
      - 1.01, 1.11 us
-   * - 100 ns EN pulse low: OUT's departure, time back within 1 mV
+   * - OUT after EN falls from 0.7 to 0.3 VDD for 100 ns: departure, time
+       back within 1 mV
      - 0.35 mV, 0 us
      - 0.30 mV, 0 us
      - 2.5 mV, 0.03 us
-   * - 1 us EN pulse low: OUT's departure, time back within 1 mV
+   * - OUT after EN falls from 0.7 to 0.3 VDD for 1 us: departure, time
+       back within 1 mV
      - 624 mV, 1.17 us
      - 514 mV, 1.08 us
      - 614 mV, 1.03 us
@@ -1073,11 +1082,16 @@ lies more than 10 mV from VREF + SENSE_P / 2.
      - 160 uA
      - 286 uA
 
-The buffer filters a 100 ns pulse, because its long input devices charge
-the DISABLE line too slowly to reach the threshold. A 1 us pulse turns the
-IP off and restarts it. Pulses of 0.2 to 0.6 us turn it partly off, and in
-development runs on the schematic OUT was back within 1 mV within 0.9 us
-of EN's return at every corner.
+The buffer filters a 100 ns pulse down to 0.3 VDD, because its long input
+devices charge the DISABLE line too slowly to reach the threshold. A 1 us
+pulse turns the IP off and restarts it. A pulse that reaches VSS drives
+the Schmitt trigger harder and is not filtered. In run F, on the extracted
+view, a 100 ns pulse from VDD to VSS moved OUT by 17.1 mV at typical and
+72.2 mV at fast_hot, far more than 1 mV, with OUT back within 1 mV 0.17
+and 0.30 us after EN's return, and by 0.85 mV at slow_cold. Pulses to VSS
+of 0.2 to 0.6 us turn the IP partly or fully off. At slow_cold, OUT then
+takes more than 0.9 us to return within 1 mV: 0.64 us after a 0.2 us
+pulse and 1.07 to 1.21 us after pulses of 0.3 to 0.6 us (run F).
 
 The shutdown current misses its 1 uA at fast_hot. The bias NMOS that the
 switches leave at zero gate voltage with the whole supply across them leak

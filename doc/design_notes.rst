@@ -508,21 +508,37 @@ branches stacked or the low-threshold devices replaced, which moves every
 row. The shutdown row therefore stands in signoff/pending with its best
 figure.
 
-29 The EN buffer filters a 100 ns pulse
-=======================================
+29 The EN buffer filters a 100 ns pulse down to 0.3 VDD, not one to VSS
+========================================================================
 
 The plan expects an EN pulse low of 100 ns to restart the amplifier. In
-the mode bench the pulse moved OUT by 0.44, 0.37 and 3.8 mV at typical,
-slow_cold and fast_hot (signoff run of 17:50, extracted), because the Schmitt trigger's long input
+the mode bench, whose pulses fall from 0.7 to 0.3 VDD, the 100 ns pulse
+moved OUT by 0.44, 0.37 and 3.8 mV at typical, slow_cold and fast_hot
+(signoff run of 17:50, extracted), because the Schmitt trigger's long input
 devices charge the DISABLE line (about 150 fF of switch, pull-up and
 feedback gates) too slowly to reach its threshold in 100 ns. Pulses from
-0.2 to 0.6 us (signoff sim on the schematic, SENSE_P = 1.1 V) turned the IP
-partly off, and OUT was back within 1 mV within 0.9 us of EN's return at
-every corner.
+0.7 to 0.3 VDD of 0.2 to 0.6 us (signoff sim on the schematic, SENSE_P =
+1.1 V) turned the IP partly off, and OUT was back within 1 mV within 0.9 us
+of EN's return at every corner.
 
-Fix: none in the circuit, since the filtering suits a noisy EN line. The
+A pulse that reaches VSS drives the trigger's input devices harder and is
+not filtered. The mode bench run with EN from VDD to VSS in copies of the
+tree (signoff sim, 2026-12-26 10:43 to 10:45, extracted, SENSE_P = 1.1 V)
+gave:
+
+- 100 ns pulse: OUT moved by 17.1, 0.85 and 72.2 mV at typical, slow_cold
+  and fast_hot, back within 1 mV 0.17, 0 and 0.30 us after EN's return;
+- pulses of 0.2, 0.3, 0.4, 0.5 and 0.6 us at slow_cold: OUT back within
+  1 mV after 0.64, 1.07, 1.16, 1.20 and 1.21 us;
+- 1 us pulse: back within 1 mV after 1.00, 1.24 and 0.83 us, against 1.17,
+  1.08 and 1.03 us for the pulse to 0.3 VDD.
+
+Fix: none in the circuit, since the filtering suits a noisy EN line and
+every time stays far inside the 10 us of the enable_after_pulse row. The
 mode bench runs a 1 us pulse beside the 100 ns one, which turns the IP off
 and restarts it, and the enable_after_pulse row takes the worse of the two.
+Its figures hold for pulses from 0.7 to 0.3 VDD, and the mode tables name
+those levels.
 
 30 Reads at the last time point found nothing
 =============================================

@@ -66,13 +66,13 @@ The mode figures are listed below, from the sign-off run of section 3, on the ex
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| enable time, EN to 0.7 VDD, SENSE_P = 0.5 and 1.1 V | 1.18, 1.32 us | 1.54, 1.76 us | 1.01, 1.11 us |
-| OUT after a 100 ns EN pulse low: departure, time back within 1 mV | 0.35 mV, 0 us | 0.30 mV, 0 us | 2.5 mV, 0.03 us |
-| OUT after a 1 us EN pulse low: departure, time back within 1 mV | 624 mV, 1.17 us | 514 mV, 1.08 us | 614 mV, 1.03 us |
+| enable time, EN from 0.3 to 0.7 VDD, SENSE_P = 0.5 and 1.1 V | 1.18, 1.32 us | 1.54, 1.76 us | 1.01, 1.11 us |
+| OUT after EN falls from 0.7 to 0.3 VDD for 100 ns: departure, time back within 1 mV | 0.35 mV, 0 us | 0.30 mV, 0 us | 2.5 mV, 0.03 us |
+| OUT after EN falls from 0.7 to 0.3 VDD for 1 us: departure, time back within 1 mV | 624 mV, 1.17 us | 514 mV, 1.08 us | 614 mV, 1.03 us |
 | EN rising at 5 us of a 10 us supply ramp, time until OUT stays within 1 mV | 2.56 us | 3.35 us | 1.49 us |
 | VDD current with EN at 0.3 VDD | 0.062 uA | 0.013 uA | 1.28 uA |
 
-The buffer filters a 100 ns pulse, because its long input devices charge the DISABLE line too slowly to reach its threshold (design note 29), so the 1 us pulse is run beside it and turns the IP fully off and back on. The shutdown current misses 1 uA at fast_hot. The low-threshold bias NMOS that the switches leave at zero gate voltage with the whole supply across them leak 20 to 40 nA per micrometre of width at 100 C, and three recorded attempts brought the figure from 2.34 to 1.28 uA at best (design note 28).
+The buffer filters a 100 ns pulse down to 0.3 VDD, because its long input devices charge the DISABLE line too slowly to reach its threshold (design note 29), so the 1 us pulse is run beside it and turns the IP fully off and back on. A pulse that reaches VSS drives the Schmitt trigger harder and is not filtered. At typical and fast_hot a 100 ns pulse from VDD to VSS moved OUT by 17.1 and 72.2 mV, far more than 1 mV, and at slow_cold pulses from VDD to VSS of 0.2 to 0.6 us left OUT 0.64 to 1.21 us to return within 1 mV (`signoff sim` of the mode bench with those levels, in copies of the tree, 2026-12-26 10:43 to 10:45, extracted assembly, design note 29). The shutdown current misses 1 uA at fast_hot. The low-threshold bias NMOS that the switches leave at zero gate voltage with the whole supply across them leak 20 to 40 nA per micrometre of width at 100 C, and three recorded attempts brought the figure from 2.34 to 1.28 uA at best (design note 28).
 
 The enable bench starts from the off state, whose operating point ngspice reaches only through its transient fallback, because some nodes have no DC path with every device off. On the five leaf blocks under ideal wiring, before the assembly was drawn, starting instead from the enabled state and holding EN low for 21 us changed the enable times by at most 0.06 us (design note 33); that check was not repeated on the assembly.
 
@@ -99,8 +99,8 @@ The table gives every row of the specification and the project's own rows. Each 
 | supply_step (own), 60 mV in 10 ns at SENSE_P = 1.1 V, worse edge | at most 10 mV | 6.5 mV | 7.2 mV | 5.8 mV | met, extracted assembly |
 | unity_gain_frequency (own), worse of SENSE_P = 0.5 and 1.1 V | at least 3 MHz | 5.20 MHz | 3.96 MHz | 7.07 MHz | met, extracted assembly |
 | gain_margin (own), loop bench, worse of SENSE_P = 0.5 and 1.1 V | at least 10 dB | 13.8 dB | 12.9 dB | 14.3 dB | met, extracted assembly (run of 21:54) |
-| enable (own), EN to 0.7 VDD until OUT stays within 1 mV, worse of SENSE_P = 0.5 and 1.1 V | at most 10 us | 1.32 us | 1.76 us | 1.11 us | met, extracted assembly |
-| enable_after_pulse (own), EN low for 100 ns and for 1 us, SENSE_P = 1.1 V, worse | at most 10 us | 1.17 us | 1.08 us | 1.03 us | met, extracted assembly |
+| enable (own), EN from 0.3 to 0.7 VDD until OUT stays within 1 mV, worse of SENSE_P = 0.5 and 1.1 V | at most 10 us | 1.32 us | 1.76 us | 1.11 us | met, extracted assembly |
+| enable_after_pulse (own), EN from 0.7 to 0.3 VDD for 100 ns and for 1 us, SENSE_P = 1.1 V, worse | at most 10 us | 1.17 us | 1.08 us | 1.03 us | met, extracted assembly |
 | enable_during_ramp (own), EN rising halfway up a 10 us supply ramp, SENSE_P = 1.1 V | at most 10 us | 2.56 us | 3.35 us | 1.49 us | met, extracted assembly |
 | shutdown (own), VDD current with EN at 0.3 VDD, 20 us after EN falls | at most 1 uA | 0.062 uA | 0.013 uA | 1.28 uA | **missed at fast_hot**, extracted assembly, pending |
 | model_start_settling (own), model against transistors, every edge of the start runs | at most 15 % | 1.97 % | 4.68 % | 4.80 % | met, model against extracted assembly (model bench of 09:38) |
@@ -215,7 +215,7 @@ Every bench of the IP is a plain ngspice deck under `benches/`. The sources reac
 | model | settle_error_pct, start_settle_error_pct, start_level_error_mv, fitted parameters | `model/fit.py`: transistor runs of `benches/model_ac.sp`, `benches/model_dc.sp` and the settle bench's step (`benches/model_step.sp`), the fit, and the same runs on the fitted Verilog-A model with the extracted network; then the three start runs of `benches/model_start.sp` on both, each from ngspice's own operating point (SENSE_P at 0.5 V, at 1.1 V, and at 0 V before a 10 ns rise to 1.1 V), with the settling time of every edge and OUT at the operating point and at every level's end compared; fails beyond 3 dB of supply-coupling error from 1 kHz to 10 MHz |
 | noise | noise_rms_uv, spot densities | `.noise` at SENSE_P = 0.5 and 1.1 V, referred to the sensed voltage by `measure.noise`, with the network's share; no row, run by `signoff sim` |
 | enable | enable_us | EN from 0.3 VDD (off, the operating point) to 0.7 VDD in `{edge}` at SENSE_P = sense; `measure.enable` times OUT from EN's edge until it stays within 1 mV of its end value, and gives the whole 14 us window when the end value lies more than 10 mV from VREF + SENSE_P / 2 |
-| mode | pulse_us, ramp_us | three copies at SENSE_P = sense: EN low for 100 ns and for 1 us, and EN rising to 0.7 of a 10 us supply ramp at its midpoint; `measure.mode` times each as the enable bench does, from EN's last rise |
+| mode | pulse_us, ramp_us | three copies at SENSE_P = sense: EN from 0.7 to 0.3 VDD for 100 ns and for 1 us, and EN rising to 0.7 of a 10 us supply ramp at its midpoint; `measure.mode` times each as the enable bench does, from EN's last rise |
 | shutdown | shutdown_ua, cn_min_v | two copies at SENSE_P = 0.5 and 1.1 V start enabled; EN falls to 0.3 VDD, and the VDD current is averaged from 20 to 21 us after the edge; the lowest CN voltage after the edge is printed |
 | amplifier_current | amplifier_ua | ls_amplifier alone (signoff/ls_amplifier.toml), closed by two resistors to the noise gain of 1.5 with OUT at 0.6 V; supply current less what OUT sends out, averaged over 10 to 20 us |
 | top_error | error_mv | the whole macro extracted flat (signoff/lantern_sense_top.toml) at SENSE_P = 0.8 V, OUT averaged over 15 to 20 us and referred to the sensed voltage |
