@@ -194,7 +194,7 @@ The project needs ngspice 45 with its d_cosim code model and Icarus's ivlng libr
     make setup transfer     # the transfer bench at typical, with its figures, no mismatch samples
     make setup test         # the tests of the measurement code and benches
 
-`make layout` builds the GDS of the drawn blocks and both assembly levels, and the macro's LEF abstract, and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make logic` compiles the current channel's clock logic for d_cosim and runs its Icarus bench and reset test, `make current BENCH=step CORNER=typical` runs one bench of the current channel, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 8 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run, started on 2026-12-26 at 09:53 and ended at 10:16, on a fresh clone of commit c58991c with the shared folder beside it, an empty HOME and CI=true, took 1377 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout and built every level from source, 436 tests passed, the own rule measure passed on all seven GDS, the clock logic's Icarus bench and reset test reported no failure and no unknown output, lantern_current ended SIGNOFF OPEN (14 of 17 rows, transfer_mismatch, open_loop_gain and unchopped_offset pending, its planted fault caught, 735 s for its rows and 117 s for the fault), lantern_sense ended SIGNOFF OPEN (20 of 21 rows, the shutdown row pending, 4 of 4 planted faults caught, 341 s for its rows and 77 s for the faults), lantern_sense_top and ls_amplifier ended SIGNOFF PASS with DRC, LVS and, for the macro, the LEF check passing, the five blocks ended SIGNOFF PASS, the lock compared 2 of 2 items for lantern_sense and 1 of 1 for every other configuration, and `signoff/pending` listed the two shutdown misses, the current channel's three misses and its five parts not built. Its model bench printed the same figures at every corner as the model bench of `make supply-noise` at 09:38 (section 3). With no shared folder beside a clone the lock check reads N/A.
+`make layout` builds the GDS of the drawn blocks and both assembly levels, and the macro's LEF abstract, and `make model` compiles the Verilog-A model with OpenVAF, which every sign-off run needs; every target that runs a bench first builds those that its configuration names, when they are missing or older than their source. `make sim BENCH=loop CORNER=fast_hot` runs one bench at one corner, `make logic` compiles the current channel's clock logic for d_cosim and runs its Icarus bench and reset test, `make current BENCH=step CORNER=typical` runs one bench of the current channel, `make signoff` runs the whole sign-off of the IP, and `make crossings` runs the crossings. `make curves` draws the datasheet's curves from the last `make signoff`, and `make supply-noise` runs the seeded supply-noise records on the fitted model (about 8 minutes, outside CI). CI runs `.ci/run`, which first runs `make setup transfer` on its clean checkout, so that a bench target that misses a dependency fails CI, then runs `make test`, `make layout` and `make model` (already built by then), runs `make rules`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and prints its own run time. Its last run, started on 2026-12-26 at 10:48 and ended at 11:08, on a fresh clone of commit 74e5044 with the shared folder beside it, an empty HOME and CI=true, took 1180 s on an 8-core machine and exited 0: `make setup transfer` ran first on the clean checkout and built every level from source, 436 tests passed, the own rule measure passed on all seven GDS, the clock logic's Icarus bench and reset test reported no failure and no unknown output, lantern_current ended SIGNOFF OPEN (14 of 17 rows, transfer_mismatch, open_loop_gain and unchopped_offset pending, its planted fault caught, 646 s for its rows and 81 s for the fault), lantern_sense ended SIGNOFF OPEN (20 of 21 rows, the shutdown row pending, 4 of 4 planted faults caught, 291 s for its rows and 68 s for the faults), lantern_sense_top and ls_amplifier ended SIGNOFF PASS with DRC, LVS and, for the macro, the LEF check passing, the five blocks ended SIGNOFF PASS, the lock compared 2 of 2 items for lantern_sense and 1 of 1 for every other configuration, and `signoff/pending` listed the two shutdown misses, the current channel's three misses and its five parts not built. Its mode bench printed the figures of section 2 at every corner. With no shared folder beside a clone the lock check reads N/A.
 
 ## 7 Benches
 
