@@ -1090,8 +1090,8 @@ view, a 100 ns pulse from VDD to VSS moved OUT by 17.1 mV at typical and
 72.2 mV at fast_hot, far more than 1 mV, with OUT back within 1 mV 0.17
 and 0.30 us after EN's return, and by 0.85 mV at slow_cold. Pulses to VSS
 of 0.2 to 0.6 us turn the IP partly or fully off. At slow_cold, OUT then
-takes more than 0.9 us to return within 1 mV: 0.64 us after a 0.2 us
-pulse and 1.07 to 1.21 us after pulses of 0.3 to 0.6 us (run F).
+took 0.64 us to return within 1 mV after a 0.2 us pulse, and more than
+0.9 us, 1.07 to 1.21 us, after pulses of 0.3 to 0.6 us (run F).
 
 The shutdown current misses its 1 uA at fast_hot. The bias NMOS that the
 switches leave at zero gate voltage with the whole supply across them leak
